@@ -1,0 +1,62 @@
+odenic step: pad settling after a 20 mV step of the port
+
+.param vpad = 1.2
+.param vstep = 0.02
+.param tevent = 200n
+.param tstop = {tevent + 3u}
+.csparam tevent = {tevent}
+.csparam tstop = {tstop}
+.include "$ROOT/cells/odenic.spice"
+
+* port with its step
+vport pin 0 dc {vpad + vstep} pwl(0 {vpad} {tevent} {vpad} {tevent + 1n} {vpad + vstep})
+rport pin pad 50 noisy=0
+
+* reference load
+lload pad load_q 120n
+rq load_q load_r 3.77 noisy=0
+rload load_r 0 500 noisy=0
+
+* supply and enable
+vvdd vdd 0 {vdd}
+ven en_drive 0 {ven}
+ren en_drive en 1k noisy=0
+
+xdut pad en vdd 0 odenic
+
+.options reltol=1e-5 method=gear
+.save v(pad)
+
+.control
+set num_threads=1
+
+* final state
+op
+
+tran 0.1n $&tstop 0 1n
+let pad_final = op1.v(pad)
+let t0 = tevent
+let t_end = tstop
+let pad_start = v(pad)[0]
+let band = abs(pad_final - pad_start) * 0.01
+if band lt 0.2m
+  let band = 0.2m
+end
+let error = abs(v(pad) - pad_final)
+let outside = (error gt band) * (time ge t0)
+let t_last = vecmax(time * outside)
+let in_tail = time ge (t_end - 200n)
+let tail_error = vecmax(error * in_tail)
+let settle_ns = (t_last - t0) * 1e9
+if t_last lt t0
+  let settle_ns = 0
+end
+if tail_error gt (band / 2)
+  let settle_ns = (t_end - t0) * 1e9
+end
+let tail_high = vecmax(v(pad) * in_tail + (1 - in_tail) * -1e3)
+let tail_low = -vecmax(-v(pad) * in_tail + (1 - in_tail) * -1e3)
+let osc_pp_mv = (tail_high - tail_low) * 1e3
+print settle_ns osc_pp_mv
+.endc
+.end

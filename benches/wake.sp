@@ -1,0 +1,88 @@
+odenic wake: power-down and wake-up from EN at a steady supply
+
+.param vpad = 1.2
+.param toff = 2u
+.param tevent = {toff + 20u}
+.param tstop = {tevent + 3u}
+.csparam tevent = {tevent}
+.csparam tstop = {tstop}
+.csparam supply_level = {vdd}
+.include "$ROOT/cells/odenic.spice"
+
+* port
+vport pin 0 dc {vpad}
+rport pin pad 50 noisy=0
+
+* reference load
+lload pad load_q 120n
+rq load_q load_r 3.77 noisy=0
+rload load_r 0 500 noisy=0
+
+* supply and enable
+vvdd vdd 0 {vdd}
+ven en_drive 0 dc {ven} pwl(0 {ven} {toff} {ven} {toff + 1n} 0 {tevent} 0 {tevent + 1n} {ven})
+ren en_drive en 1k noisy=0
+
+xdut pad en vdd 0 odenic
+
+.options reltol=1e-5 method=gear
+.save v(pad) i(vvdd) i(vport) v(xdut.vbn) v(xdut.vbp)
+
+.control
+set num_threads=1
+
+* active state after the event
+op
+let supply_final = -i(vvdd)
+let port_final = -i(vport)
+let p_active_mw = supply_final * supply_level * 1e3
+let i_port_ma = port_final * 1e3
+
+tran 0.1n $&tstop 0 2n
+let pad_final = op1.v(pad)
+let supply_final = op1.supply_final
+let t0 = tevent
+let t_end = tstop
+let in_tail = time ge (t_end - 200n)
+let supply = -i(vvdd)
+
+* power-down current
+let in_off = (time ge (t0 - 200n)) * (time lt t0)
+let i_pd_ua = mean(supply * in_off) / mean(in_off) * 1e6
+
+* supply current within 2 percent
+let band_i = abs(supply_final) * 0.02
+let error_i = abs(supply - supply_final)
+let outside_i = (error_i gt band_i) * (time ge t0)
+let wake_ns = (vecmax(time * outside_i) - t0) * 1e9
+if wake_ns lt 0
+  let wake_ns = 0
+end
+if vecmax(error_i * in_tail) gt (band_i / 2)
+  let wake_ns = (t_end - t0) * 1e9
+end
+
+* pad within 1 percent of its change
+let pad_off = vecmax(v(pad) * in_off) 
+let band = abs(pad_final - pad_off) * 0.01
+if band lt 0.2m
+  let band = 0.2m
+end
+let error = abs(v(pad) - pad_final)
+let outside = (error gt band) * (time ge t0)
+let settle_ns = (vecmax(time * outside) - t0) * 1e9
+if settle_ns lt 0
+  let settle_ns = 0
+end
+if vecmax(error * in_tail) gt (band / 2)
+  let settle_ns = (t_end - t0) * 1e9
+end
+
+let tail_high = vecmax(v(pad) * in_tail + (1 - in_tail) * -1e3)
+let tail_low = -vecmax(-v(pad) * in_tail + (1 - in_tail) * -1e3)
+let osc_pp_mv = (tail_high - tail_low) * 1e3
+let p_active_mw = op1.p_active_mw
+let i_port_ma = op1.i_port_ma
+print i_pd_ua wake_ns settle_ns osc_pp_mv p_active_mw i_port_ma
+.endc
+.end

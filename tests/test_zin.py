@@ -1,0 +1,132 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from odenic.zin import (MeasurementError, TouchstoneError, impedance_at, ip_impedance, measure,
+                        q_resistance, read_reflection)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def ip_of(path, port=None):
+    frequency, reflection, reference = read_reflection(path, port)
+    return frequency, ip_impedance(frequency, reflection, reference)
+
+
+def write_one_port(path, rows):
+    path.write_text("# Hz S RI R 50\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_load_q_resistance():
+    assert q_resistance(120e-9) == pytest.approx(3.77, abs=0.005)
+
+
+@pytest.mark.parametrize("name, inductance_nh, resistance", [
+    ("rlc_negative.s1p", -45.0, -200.0),
+    ("rlc_positive.s1p", 45.0, 200.0),
+])
+def test_rlc_recovered(name, inductance_nh, resistance):
+    results = measure(CASES / name)
+    assert results["l_100m_nh"] == pytest.approx(inductance_nh, rel=1e-3)
+    assert results["re_100m_ohm"] == pytest.approx(resistance, rel=1e-3)
+
+
+def test_inductor_ratio():
+    results = measure(CASES / "inductor.s1p")
+    assert abs(results["l_ratio_300_50"] - 1) < 1e-3
+    assert results["l_100m_nh"] == pytest.approx(-45.0, rel=1e-3)
+
+
+def test_two_port_named():
+    frequency, expected = ip_of(CASES / "rlc_negative.s1p")
+    frequency_2, found = ip_of(CASES / "rlc_negative_port2.s2p", port=2)
+    np.testing.assert_array_equal(frequency_2, frequency)
+    np.testing.assert_allclose(found, expected, rtol=1e-12)
+    assert measure(CASES / "rlc_negative_port2.s2p", port=2) == measure(CASES / "rlc_negative.s1p")
+
+
+def test_two_port_other_port_differs():
+    _, expected = ip_of(CASES / "rlc_negative.s1p")
+    _, found = ip_of(CASES / "rlc_negative_port2.s2p", port=1)
+    assert not np.allclose(found, expected, rtol=1e-3)
+
+
+@pytest.mark.parametrize("port, message", [(None, "2 ports, name the pad port"), (3, "port 3 does not exist")])
+def test_two_port_bad_port(port, message):
+    with pytest.raises(TouchstoneError, match=message):
+        read_reflection(CASES / "rlc_negative_port2.s2p", port)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("truncated_row.s1p", "line 24: row has 2 numbers, expected 3"),
+    ("truncated_number.s1p", "no line end"),
+    ("garbled.s1p", "line 16: '.*' is not a number"),
+])
+def test_bad_case_fails(name, message):
+    with pytest.raises(TouchstoneError, match=name) as caught:
+        measure(CASES / name)
+    assert caught.match(message)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no data rows"),
+    (["1e8 nan 0.1", "2e8 0.1 0.1"], "not finite"),
+    (["0 0.1 0.1", "2e8 0.1 0.1"], "not positive"),
+    (["-1e8 0.1 0.1", "2e8 0.1 0.1"], "not positive"),
+    (["2e8 0.1 0.1", "1e8 0.1 0.1"], "does not increase"),
+])
+def test_bad_rows_fail(tmp_path, rows, message):
+    path = write_one_port(tmp_path / "bad.s1p", rows)
+    with pytest.raises(TouchstoneError, match=message):
+        read_reflection(path)
+
+
+def test_interpolation_linear():
+    frequency = np.array([1e8, 2e8])
+    impedance = np.array([10 - 20j, 30 + 40j])
+    assert impedance_at(frequency, impedance, 1.25e8) == pytest.approx(15 - 5j)
+    assert impedance_at(frequency, impedance, 2e8) == 30 + 40j
+
+
+@pytest.mark.parametrize("target", [0.5e8, 2.5e8])
+def test_outside_range_fails(target):
+    with pytest.raises(MeasurementError, match="outside the data"):
+        impedance_at(np.array([1e8, 2e8]), np.array([1 + 1j, 2 + 2j]), target)
+
+
+def test_narrow_file_fails(tmp_path):
+    path = write_one_port(tmp_path / "narrow.s1p", ["4e7 0.1 0.1", "2e8 0.1 0.1"])
+    with pytest.raises(MeasurementError, match="300 MHz lies outside"):
+        measure(path)
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "odenic.zin", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_cli_good():
+    result = run_cli(CASES / "rlc_negative_port2.s2p", "--port", "2")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["l_100m_nh", "l_ratio_300_50", "re_100m_ohm"]
+    values = [float(line.split(" = ")[1]) for line in lines]
+    assert values[0] == pytest.approx(-45.0, rel=1e-3)
+    assert values[2] == pytest.approx(-200.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["truncated_row.s1p"],
+    ["rlc_negative_port2.s2p"],
+    ["missing.s1p"],
+])
+def test_cli_bad(arguments):
+    result = run_cli(CASES / arguments[0], *arguments[1:])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert arguments[0] in result.stderr
