@@ -1,0 +1,53 @@
+odenic weights: inductance added per picofarad at each node of the core, at 100 MHz
+
+.param vpad = 1.2
+.param probe = 10f
+.include "$ROOT/cells/odenic.spice"
+
+* port
+vport pin 0 dc {vpad} ac 1
+rport pin pad 50 noisy=0
+
+* reference load
+lload pad load_q 120n
+rq load_q load_r 3.77 noisy=0
+rload load_r 0 500 noisy=0
+
+* supply and enable
+vvdd vdd 0 {vdd}
+ven en_drive 0 {ven}
+ren en_drive en 1k noisy=0
+
+xdut pad en vdd 0 odenic
+
+* probe capacitors, switched in one at a time
+cprobe_l xdut.xcore.l 0 1e-21
+cprobe_x xdut.x 0 1e-21
+cprobe_pad pad 0 1e-21
+cprobe_n1 xdut.xcore.n1 0 1e-21
+cprobe_n2 xdut.xcore.n2 0 1e-21
+cprobe_ret xdut.xcore.ret 0 1e-21
+cprobe_s1 xdut.xcore.s1 0 1e-21
+.csparam probe = {probe}
+
+.control
+set num_threads=1
+op
+ac lin 1 100meg 100meg
+let omega = 2 * pi * frequency
+let y_load = 1 / (503.77 + j(omega * 120n))
+let l_base = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
+let l_100m_nh = l_base * 1e9
+print l_100m_nh
+foreach node l x pad n1 n2 ret s1
+  alter cprobe_$node = $&probe
+  ac lin 1 100meg 100meg
+  let omega = 2 * pi * frequency
+  let y_load = 1 / (503.77 + j(omega * 120n))
+  let l_probe = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
+  let weight_{$node}_nh_per_pf = (l_probe - ac1.l_base) / probe * 1e-3
+  print weight_{$node}_nh_per_pf
+  alter cprobe_$node = 1e-21
+end
+.endc
+.end
