@@ -25,6 +25,9 @@ ren en_drive en 1k noisy=0
 
 xdut pad en vdd 0 odenic
 
+* the operating point starts from a running bias, so a dead bias cannot pass as final
+.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
+
 .options reltol=1e-5 method=gear
 .save v(pad) i(vvdd) i(vport) v(xdut.vbn) v(xdut.vbp)
 

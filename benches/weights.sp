@@ -20,6 +20,9 @@ ren en_drive en 1k noisy=0
 
 xdut pad en vdd 0 odenic
 
+* the operating point starts from a running bias, so a dead bias cannot pass as final
+.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
+
 * probe capacitors, switched in one at a time
 cprobe_l xdut.xcore.l 0 1e-21
 cprobe_x xdut.x 0 1e-21

@@ -19,6 +19,9 @@ ren en_drive en 1k noisy=0
 
 xdut pad en vdd 0 odenic
 
+* the operating point starts from a running bias, so a dead bias cannot pass as final
+.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
+
 .control
 set num_threads=1
 op

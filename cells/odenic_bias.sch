@@ -80,9 +80,9 @@ C {lab_pin.sym} 580 450 0 0 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 480 0 1 {name=l25 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 620 450 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=MN1
-w=4u
+w=2u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -92,9 +92,9 @@ C {lab_pin.sym} 980 450 0 0 {name=l28 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 1020 480 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 450 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 450 0 0 {name=MN2
-w=4u
+w=2u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -126,7 +126,7 @@ T {replica of m2 at its current density} 1860 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 730 0 1 {name=l39 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 180 700 0 0 {name=l40 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 670 0 1 {name=l41 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 220 700 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 700 0 1 {name=l42 sig_type=std_logic lab=pm}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MP2
 w=3.2u
 l=0.45u
@@ -134,7 +134,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {replica of the pmos cascode at its current density} 260 640 0 0 0.2 0.2 {}
+T {own well, quarter density, sits 0.3 v under the cascode} 260 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 730 0 1 {name=l43 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 580 700 0 0 {name=l44 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 620 670 0 1 {name=l45 sig_type=std_logic lab=VDD}

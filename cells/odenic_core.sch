@@ -61,7 +61,7 @@ spiceprefix=X}
 C {lab_pin.sym} 620 430 0 1 {name=l19 sig_type=std_logic lab=X}
 C {lab_pin.sym} 580 400 0 0 {name=l20 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 370 0 1 {name=l21 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 620 400 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 400 0 1 {name=l22 sig_type=std_logic lab=n2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M2C
 w=60u
 l=0.45u
@@ -94,8 +94,8 @@ C {lab_pin.sym} 800 270 0 0 {name=l29 sig_type=std_logic lab=L}
 C {lab_pin.sym} 800 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C
 model=cap_cmim
-w=5u
-l=5u
+w=3u
+l=3u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l31 sig_type=std_logic lab=L}
