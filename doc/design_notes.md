@@ -1,0 +1,80 @@
+# Design notes
+
+Each note is a failure met during design, with its cause and its fix. Figures name their
+bench and corner and come from the schematic netlists.
+
+## Sizing with cascode gates that followed the signal
+
+The first sizing runs drove the cascode gates from controlled sources that tracked X and L,
+to keep both cascodes saturated while the sizes moved. Those runs gave -44 nH at tt. With
+fixed gate voltages the same sizes gave -55 nH, because the tracking sources had bootstrapped
+both cascodes at RF. The sizes were then set again with fixed gate voltages, and every later
+figure comes from the bias cell itself.
+
+## The inductance follows the L to R time constant
+
+Over a wide sweep of M2, MD and RL, L(100 MHz)/Re(Zin) stayed between 0.22 and 0.33 ns. A
+wide M2 raises Cgs2 faster than g2, so the sweep settled on a small M2 (70 um) at high
+overdrive with MD and RL sized for I2 near 2.2 I1. The cost is headroom: M2 needs about
+1.0 V across it, which sets how VBP must be made.
+
+## VBP left M2 at the edge of saturation
+
+The first bias made VBP from two 7/1 um pMOS diodes at the loop current, VDD - 2.67 V. M2
+then sat at the edge of its triode region, and the 10 kohm line let the cascode gate follow
+the signal: zin gave -91 nH at tt, falling from -100 to -86 nH between 50 and 150 MHz. VBP is
+now a stack of two pMOS replicas at M2's current density, fed by four times the loop
+current, and M2C sits in its own well. zin gives -55.0 nH at tt, within 2.3% from 50 to
+150 MHz.
+
+## VBN left M1 near triode at ff_hot
+
+With VBN at 2.07 V at ff_hot, n1 sat 0.8 V above VSS and M1's drain-source voltage equalled
+its overdrive. The diodes of the VBN stack were narrowed to 2 um, which raises VBN to 2.43 V
+at tt and n1 to 1.03 V.
+
+## Supply sensitivity of the whole current
+
+The supply bench gives a change of 5.4% from 3.07 to 3.6 V at ff_hot, so por_100us reads
+9.17 us there against 2 us. At that corner I2 rises 6% and I1 3%. I1 moves through the
+output conductance of M1 as n1 follows VBN and the L node, and through the loop: the extra I2
+raises X by about 12 mV across Rs and the port, which raises I1 again (loop gain about 0.36).
+I2 also moves because VBP tracks VDD only with a slope of 0.57 while the VBP sink is near
+triode.
+
+| attempt | change | supply change at ff_hot | L at tt |
+|---|---|---|---|
+| 1 | M1 at L = 0.6 um | 3.4% | -64 nH |
+| 2 | M2 at 90 and 110 um, MD and the replica scaled | 4.8% and 4.5% | -51 nH |
+| 3 | attempt 2 at 90 um with M1 at L = 0.55 um | 3.2% | -58 nH |
+
+None reaches 2%, and each costs inductance, so the cell keeps its sizes and the row stays
+pending. The next step is a bias whose VBN and VBP do not move with VDD (cascoded mirrors)
+and a lower loop gain at dc.
+
+## Fast and hot at the low supply
+
+At ff_hot with VDD at 3.0 V and the pad at 1.32 V, zin gives -120.6 nH. The high pad level
+raises I1 and I2 while the low supply leaves M2 about 0.3 V short of saturation. The case
+is kept as the row l_100m_hot_low_supply and is pending.
+
+## An operating point that finds a dead bias
+
+Without a nodeset the operating point of a bench can settle on the bias loop's zero-current
+state, and a bench that takes its final value from that point passes a dead bias. Every bench
+now sets v(xdut.xbias.vn) and v(xdut.xbias.vp) to their running levels as a nodeset. The
+fault dead_startup, which ties the start-up device's gate to VSS, fails the wake row at
+every corner.
+
+## Slow first start-up of the bias
+
+The first start-up pull-up was two 20 um devices in series, gated by ENB_H. The ENB_H edge
+pushed the sense node to -0.47 V and the long channel recharged slowly, so the bias took 57
+to 75 ns to start. One 0.3/24 um device brings it to 46 ns or less at every corner.
+
+## Bench mistakes
+
+A vector made in the operating point's plot is not visible in the transient plot, so the
+benches name it as op1.NAME. A `.save` list also limits what the operating point keeps, so the
+wake bench takes the supply level from a `.csparam`. A measure at the very end of a .dc sweep
+found nothing, so the supply sweep runs from 2.9 to 3.7 V.
