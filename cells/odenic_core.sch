@@ -80,9 +80,9 @@ C {lab_pin.sym} 580 400 0 0 {name=l24 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 370 0 1 {name=l25 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 400 0 1 {name=l26 sig_type=std_logic lab=n2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M2C
-w=60u
+w=100u
 l=0.45u
-ng=6
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -126,8 +126,8 @@ C {lab_pin.sym} 800 220 0 0 {name=l37 sig_type=std_logic lab=L}
 C {lab_pin.sym} 800 280 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=C
 model=cap_cmim
-w=3u
-l=3u
+w=2u
+l=2u
 m=1
 spiceprefix=X}
 T {trim capacitor, kept small, cgs of m2 is most of c} 840 200 0 0 0.2 0.2 {}
