@@ -22,13 +22,13 @@ run that covers it. Figures are from the schematic netlists unless a row says ot
        -100 nH.
      - serious
      - Full budget with the X, pad and lag terms, both devices cascoded, the cmim sized last.
-       The cmim ended at 3 x 3 um because Cgs2 alone carries most of C.
+       The cmim ended at 2 x 2 um because Cgs2 alone carries most of C.
      - zin (l_100m_typ, l_100m), weights bench (inductance per picofarad at each node)
    * - R2
      - A pole of the loop lengthens |L| by R_X/wp, which the plan had with the wrong sign.
      - serious
-     - The term is in the budget with its sign. The cascode nodes n1 and n2 carry it, 53 and
-       55 nH per picofarad at tt.
+     - The term is in the budget with its sign. The cascode nodes n1 and n2 carry it, 50 and
+       45 nH per picofarad at tt.
      - zin at every corner, weights bench
    * - R3
      - A model from g1, g2, C, R2 and RL alone is 55% from the transistors.
@@ -39,19 +39,19 @@ run that covers it. Figures are from the schematic netlists unless a row says ot
      - With g close to 1/Rb, K grows as Rsh^2 and doubles the corner spread of L.
      - serious
      - The transconductances follow the pad level and the MD-M2 mirror, and the
-       inductance moves from -53.7 to -56.8 nH over the corners.
+       inductance moves from -48.3 to -54.7 nH over the corners.
      - zin at every corner
    * - R5
      - The dc point ignored Rs and the loop's gain from I1 to I2.
      - serious
      - M1 is sized for X = VPAD + I2 Rs (1.24 V at tt). Power from the solved dc point is
-       11.6 mW at tt, and the port carries 0.06 mA.
+       11.8 mW at tt, and the port carries 0.01 mA.
      - wake (p_active_mw, i_port_ma)
    * - R6
      - The wake budget was set against the looser of the two wake rows.
      - serious
-     - Both rows are met with margin: pad within 1% in 26.8 to 29.2 ns and supply
-       current within 2% in 24.3 to 27.7 ns.
+     - Both rows are met with margin: pad within 1% in 25.5 to 30.2 ns and supply
+       current within 2% in 23.0 to 27.3 ns.
      - wake (settle_ns, wake_ns) at every corner
    * - R7
      - RL's return node could not be both low-impedance and fast to wake with a bypass
@@ -71,8 +71,8 @@ run that covers it. Figures are from the schematic netlists unless a row says ot
      - At ff_hot the 100 us power-on row needs the supply current within 2% from 3.07 to
        3.6 V.
      - serious
-     - M2 is cascoded and VBP follows VDD. The change is still 5.4% at ff_hot, so the row is
-       missed (9.17 us) and pending with three recorded attempts.
+     - M2 is cascoded and VBP follows VDD. The change is still 4.5% at ff_hot, so the row is
+       missed (8.27 us) and pending with three recorded attempts.
      - por_100us, supply bench
    * - m1
      - A wake bench that starts from an operating point with EN low gives held lines a
@@ -89,7 +89,7 @@ run that covers it. Figures are from the schematic netlists unless a row says ot
    * - m3
      - The noise row's definition decides it.
      - minor
-     - The bench reports the IP's open-circuit noise voltage at the pad, 5.29 nV/rtHz at tt.
+     - The bench reports the IP's open-circuit noise voltage at the pad, 5.02 nV/rtHz at tt.
      - noise (stretch)
    * - m4
      - A pad driven while VDD is off feeds VDD through M2's drain diode.
@@ -106,7 +106,7 @@ run that covers it. Figures are from the schematic netlists unless a row says ot
      - The pad's 1.2 V had no tolerance and no bench varied it.
      - serious
      - The pad's tolerance is 1.08 to 1.32 V, from the tile's 1.2 V supply, and zin, step
-       and wake are judged at both ends at every corner. The worst inductance is -74.6 nH
+       and wake are judged at both ends at every corner. The worst inductance is -74.5 nH
        (ss_cold, 1.08 V).
      - rows l_100m_vpad, re_100m_vpad, step_settle_vpad, wake_settle_vpad, wake_vpad
    * - S3

@@ -1,10 +1,10 @@
 # odenic
 
-odenic is a negative-inductance IP for IHP SG13G2. It presents about -55 nH in series with
-about -175 ohm at one dc-coupled pad from 20 to 300 MHz. One cell sits under each patch of a
+odenic is a negative-inductance IP for IHP SG13G2. It presents about -51 nH in series with
+about -166 ohm at one dc-coupled pad from 20 to 300 MHz. One cell sits under each patch of a
 reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
 widens the tile's bandwidth. The tile is duty-cycled with the radio, so the cell powers down
-to nanoamperes and wakes within 30 ns without ringing.
+to nanoamperes and wakes in about 30 ns without ringing.
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
@@ -29,28 +29,28 @@ rows use fixed seeds at tt. The last line of that run is SIGNOFF OPEN: the rows 
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| inductance at 100 MHz | zin | -75 to -25 nH | -55.0 | -56.8 | -53.7 | met, schematic |
-| inductance, 20 mismatch samples | zin | -75 to -25 nH | -58.5 to -52.5 | | | met, schematic |
-| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.930 | 0.938 | 0.924 | met, schematic |
-| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -174.7 | -178.6 | -171.1 | met, schematic |
-| step settling to 1% | step | 200 ns | 1.48 | 1.47 | 1.51 | met, schematic |
+| inductance at 100 MHz | zin | -75 to -25 nH | -51.0 | -54.7 | -48.3 | met, schematic |
+| inductance, 20 mismatch samples | zin | -75 to -25 nH | -53.3 to -49.6 | | | met, schematic |
+| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.914 | 0.919 | 0.909 | met, schematic |
+| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -165.8 | -173.7 | -159.2 | met, schematic |
+| step settling to 1% | step | 200 ns | 1.57 | 1.53 | 1.59 | met, schematic |
 | oscillation after the step | step | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, schematic |
-| pad settling after wake-up | wake | 200 ns | 27.8 | 29.2 | 26.8 | met, schematic |
+| pad settling after wake-up | wake | 200 ns | 26.3 | 30.2 | 25.5 | met, schematic |
 | oscillation after wake-up | wake | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, schematic |
-| supply current within 2% after EN | wake | 250 ns | 24.9 | 27.7 | 24.3 | met, schematic |
-| power-on, 1 us ramp | por_1us | 2 us | 0.01 | 0 | 0.09 | met, schematic |
-| power-on, 100 us ramp | por_100us | 2 us | 1.34 | 0 | 9.17 | missed at ff_hot, pending |
-| active power at 3.3 V, 27 C | wake | 15 mW | 11.6 | | | met, schematic |
+| supply current within 2% after EN | wake | 250 ns | 23.4 | 27.3 | 23.0 | met, schematic |
+| power-on, 1 us ramp | por_1us | 2 us | 0 | 0 | 0.08 | met, schematic |
+| power-on, 100 us ramp | por_100us | 2 us | 0.50 | 0 | 8.27 | missed at ff_hot, pending |
+| active power at 3.3 V, 27 C | wake | 15 mW | 11.8 | | | met, schematic |
 | power-down current at ff_hot | wake | 1 uA | | | 0.002 | met, schematic |
 | model against transistors | model | 15% | | | | not built, pending |
-| noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 5.29 | | | missed, stretch |
-| mismatch sigma of L (stretch) | zin | 5% | 2.6% | | | met, stretch |
+| noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 5.02 | | | missed, stretch |
+| mismatch sigma of L (stretch) | zin | 5% | 1.8% | | | met, stretch |
 
 The project adds rows of its own. The pad's dc level comes from the tile's 1.2 V supply, so
 zin, step and wake are also judged with the pad at 1.08 V and 1.32 V at every corner (worst
-inductance -74.6 nH at ss_cold and 1.08 V, met on the schematic). The crossings of the ranges
+inductance -74.5 nH at ss_cold and 1.08 V, met on the schematic). The crossings of the ranges
 are judged too: slow and cold at 3.6 V is met, and fast and hot at 3.0 V is met with the pad
-at 1.08 V and 1.2 V but gives -120.6 nH with the pad at 1.32 V (pending).
+at 1.08 V and 1.2 V but gives -87.9 nH with the pad at 1.32 V (pending).
 
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, schematic netlist](doc/zin.png)
 
@@ -65,10 +65,10 @@ and RL, an rppd that returns to a diode-connected pMOS MD instead of a capacitor
 The technique that sets the cell apart is its dc interface. With an nMOS input device, X sits
 at VPAD + I2 Rs whatever the supply, and the pMOS output device's own current is the pad's dc
 load current: M2 supplies the 2.4 mA that the 504-ohm reference load draws at 1.2 V, so the
-port carries about 0.06 mA at tt. MD mirrors M1's current into M2 through RL, which sets I2
+port carries about 0.01 mA at tt. MD mirrors M1's current into M2 through RL, which sets I2
 near 2.2 I1 without a capacitor in the loop. R2, RL and Rs are rppd like the bias resistor Rb.
 The transconductances follow the pad level and the mirror rather than the constant-gm bias,
-which sets only the cascode gates, and the inductance moves by 6% over the three corners.
+which sets only the cascode gates, and the inductance moves by 12% over the three corners.
 
 The bias is a beta multiplier with an rppd resistor and a start-up device that is cut off
 once the loop runs. VBN is two stacked nMOS diodes. VBP is a stack of two pMOS replicas of
@@ -94,11 +94,11 @@ then feeds the supply from the pad. The power-on benches drive the port this way
 ## Drive condition for stability
 
 The negative resistance sits across the pad's own capacitance, so the pad is stable only
-while the impedance that drives it stays below |Re Zin| (about 170 ohm) at every frequency,
+while the impedance that drives it stays below |Re Zin| (about 160 ohm) at every frequency,
 dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
 meets this, and the step bench shows the pad settling in under 2 ns there. The 504-ohm load
 alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
-here. The tile must therefore hold the pad through a source well below 170 ohm at every
+here. The tile must therefore hold the pad through a source well below 160 ohm at every
 frequency.
 
 ## Use

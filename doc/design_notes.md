@@ -24,8 +24,8 @@ The first bias made VBP from two 7/1 um pMOS diodes at the loop current, VDD - 2
 then sat at the edge of its triode region, and the 10 kohm line let the cascode gate follow
 the signal: zin gave -91 nH at tt, falling from -100 to -86 nH between 50 and 150 MHz. VBP is
 now a stack of two pMOS replicas at M2's current density, fed by four times the loop
-current, and M2C sits in its own well. zin gives -55.0 nH at tt, within 2.3% from 50 to
-150 MHz.
+current, and M2C sits in its own well. zin then gave -55.0 nH at tt, within 2.3% from 50
+to 150 MHz.
 
 ## VBN left M1 near triode at ff_hot
 
@@ -35,8 +35,8 @@ at tt and n1 to 1.03 V.
 
 ## Supply sensitivity of the whole current
 
-The supply bench gives a change of 5.4% from 3.07 to 3.6 V at ff_hot, so por_100us reads
-9.17 us there against 2 us. At that corner I2 rises 6% and I1 3%. I1 moves through the
+The supply bench gave a change of 5.4% from 3.07 to 3.6 V at ff_hot, so por_100us read
+9.17 us there against 2 us. At that corner I2 rose 6% and I1 3%. I1 moves through the
 output conductance of M1 as n1 follows VBN and the L node, and through the loop: the extra I2
 raises X by about 12 mV across Rs and the port, which raises I1 again (loop gain about 0.36).
 I2 also moves because VBP tracks VDD only with a slope of 0.57 while the VBP sink is near
@@ -48,15 +48,21 @@ triode.
 | 2 | M2 at 90 and 110 um, MD and the replica scaled | 4.8% and 4.5% | -51 nH |
 | 3 | attempt 2 at 90 um with M1 at L = 0.55 um | 3.2% | -58 nH |
 
-None reaches 2%, and each costs inductance, so the cell keeps its sizes and the row stays
-pending. The next step is a bias whose VBN and VBP do not move with VDD (cascoded mirrors)
-and a lower loop gain at dc.
+None reaches 2%, and each costs inductance. A scratch run with VBN held by an ideal source
+and VBP tied to VDD by one still gave 3.5%, so better bias lines alone cannot meet the row;
+the core's own loop gain at dc and M1's output conductance must fall too. The widened
+cascode below brought the change to 4.5% and por_100us to 8.27 us, and the row stays
+pending.
 
 ## Fast and hot at the low supply
 
-At ff_hot with VDD at 3.0 V and the pad at 1.32 V, zin gives -120.6 nH. The high pad level
-raises I1 and I2 while the low supply leaves M2 about 0.3 V short of saturation. The case
-is kept as the row l_100m_hot_low_supply and is pending.
+At ff_hot with VDD at 3.0 V and the pad at 1.32 V, zin gave -120.6 nH. The high pad level
+raises I1 and I2 while the low supply leaves VBP at VSS, so n2 sits one Vsg of M2C above
+VSS and M2 falls out of saturation. A wider M2 (110 um, MD and the replica scaled) made it
+worse (-132 nH) and brought Re(Zin) to -152 ohm. Widening M2C from 60 to 100 um lowers that
+Vsg and gives -87.9 nH, and the cmim went from 3 x 3 to 2 x 2 um to keep the pad-level rows
+inside the limit at ss_cold (-74.5 nH at 1.08 V). The case is kept as the row
+l_100m_hot_low_supply and is pending.
 
 ## An operating point that finds a dead bias
 

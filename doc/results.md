@@ -11,9 +11,9 @@ less. Both are missed at ff_hot.
 
 | corner | 3.07 V (mA) | 3.6 V (mA) | change |
 |---|---|---|---|
-| tt | 3.461 | 3.571 | 3.1% |
-| ss_cold | 2.556 | 2.608 | 2.0% |
-| ff_hot | 4.361 | 4.608 | 5.4% |
+| tt | 3.526 | 3.624 | 2.7% |
+| ss_cold | 2.581 | 2.631 | 1.9% |
+| ff_hot | 4.496 | 4.709 | 4.5% |
 
 ## Inductance per picofarad at each node
 
@@ -25,11 +25,11 @@ The node capacitances themselves come with the model and are not reported yet.
 
 | corner | L (nH) | L | X | pad | n1 | n2 | ret | s1 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -55.0 | -109.6 | -38.2 | -29.3 | -53.3 | -54.8 | -61.3 | 29.3 |
-| ss_cold | -56.8 | -123.0 | -40.5 | -30.6 | -60.0 | -62.8 | -69.0 | 32.3 |
-| ff_hot | -53.7 | -98.3 | -36.1 | -28.1 | -49.0 | -47.8 | -55.4 | 26.1 |
+| tt | -51.0 | -104.4 | -34.9 | -26.5 | -50.1 | -45.5 | -58.3 | 28.0 |
+| ss_cold | -54.7 | -119.9 | -38.6 | -29.0 | -57.3 | -52.6 | -67.2 | 31.5 |
+| ff_hot | -48.3 | -91.9 | -31.9 | -24.4 | -45.2 | -39.2 | -51.6 | 24.5 |
 
-The cmim (3 x 3 um, about 14 fF) adds about 1.5 nH at tt, 3% of the inductance.
+The cmim (2 x 2 um, about 6 fF) adds about 0.7 nH at tt, 1.3% of the inductance.
 
 ## Pad level and crossings
 
@@ -39,23 +39,24 @@ por_1us figure below 0.1 us.
 
 | case | L at 100 MHz (nH) | Re(Zin) (ohm) | active power (mW) |
 |---|---|---|---|
-| tt, pad 1.08 V | -60.3 | -186.8 | 7.8 |
-| tt, pad 1.32 V | -72.9 | -198.2 | 15.4 |
-| ss_cold, pad 1.08 V | -74.6 | -208.9 | 4.5 |
-| ss_cold, pad 1.32 V | -66.3 | -191.8 | 11.1 |
-| ff_hot, pad 1.08 V | -52.9 | -173.7 | 12.1 |
-| ff_hot, pad 1.32 V | -74.5 | -198.2 | 20.8 |
-| ss_cold at 3.6 V, pad 1.2 V | -52.6 | -172.4 | 9.4 |
-| ff_hot at 3.0 V, pad 1.2 V | -69.4 | -206.0 | 12.9 |
-| ff_hot at 3.0 V, pad 1.32 V | -120.6 | -291.1 | 15.6 |
+| tt, pad 1.08 V | -59.6 | -184.0 | 7.9 |
+| tt, pad 1.32 V | -57.2 | -170.8 | 16.1 |
+| ss_cold, pad 1.08 V | -74.5 | -207.3 | 4.5 |
+| ss_cold, pad 1.32 V | -55.0 | -170.7 | 11.4 |
+| ff_hot, pad 1.08 V | -51.5 | -169.2 | 12.3 |
+| ff_hot, pad 1.32 V | -57.9 | -168.7 | 21.8 |
+| ss_cold at 3.6 V, pad 1.2 V | -50.8 | -168.5 | 9.5 |
+| ss_cold at 3.6 V, pad 1.08 V | -71.3 | -204.0 | not run |
+| ff_hot at 3.0 V, pad 1.2 V | -59.6 | -180.8 | 13.3 |
+| ff_hot at 3.0 V, pad 1.32 V | -87.9 | -226.9 | not run |
 
 The power row of the specification is stated at 3.3 V and 27 C with the pad at its nominal
-level. With the pad at 1.32 V the power at tt is 15.4 mW.
+level. With the pad at 1.32 V the power at tt is 16.1 mW.
 
 ## Noise
 
-The open-circuit noise voltage at the pad at 100 MHz, from .noise, is 5.29 nV/rtHz at tt,
-4.37 at ss_cold and 6.29 at ff_hot. The kit's rppd makes thermal noise in .noise: a lone
+The open-circuit noise voltage at the pad at 100 MHz, from .noise, is 5.02 nV/rtHz at tt,
+4.31 at ss_cold and 5.68 at ff_hot. The kit's rppd makes thermal noise in .noise: a lone
 1 kohm rppd in a scratch deck gave 4.06 nV/rtHz against 4.07 from 4kTR.
 
 ## Power-down state
