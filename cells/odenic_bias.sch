@@ -86,7 +86,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {1.0 v each at tt} 660 390 0 0 0.2 0.2 {}
+T {narrow, 1.2 v each at tt, keeps m1 saturated} 660 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 420 0 1 {name=l27 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 980 450 0 0 {name=l28 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 1020 480 0 1 {name=l29 sig_type=std_logic lab=VSS}
@@ -98,7 +98,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {1.0 v each at tt} 1060 390 0 0 0.2 0.2 {}
+T {narrow, 1.2 v each at tt, keeps m1 saturated} 1060 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 420 0 1 {name=l31 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1380 450 0 0 {name=l32 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1420 480 0 1 {name=l33 sig_type=std_logic lab=VSS}
@@ -134,7 +134,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {own well, quarter density, sits 0.3 v under the cascode} 260 640 0 0 0.2 0.2 {}
+T {own well, sets vbp one cascode vsg under the m2 replica} 260 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 730 0 1 {name=l43 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 580 700 0 0 {name=l44 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 620 670 0 1 {name=l45 sig_type=std_logic lab=VDD}
