@@ -70,9 +70,10 @@ near 2.2 I1 without a capacitor in the loop. R2, RL and Rs are rppd like the bia
 The transconductances follow the pad level and the mirror rather than the constant-gm bias,
 which sets only the cascode gates, and the inductance moves by 12% over the three corners.
 
-The bias is a beta multiplier with an rppd resistor and a start-up device that is cut off
-once the loop runs. VBN is two stacked nMOS diodes. VBP is a stack of two pMOS replicas of
-M2 and its cascode, so it follows VDD and keeps M2 saturated.
+The bias is a beta multiplier with an rppd resistor and a start-up branch whose kick device
+turns off once the loop runs; the branch's long pull-up then draws about 1.3 uA. VBN is two
+stacked nMOS diodes. VBP is a stack of two pMOS replicas of M2 and its cascode, so it follows
+VDD and keeps M2 saturated at the nominal pad level at every corner.
 
 In power-down every line is driven: L, the return node and the cascode node go to VDD, the
 R2 path opens and its nodes go to VSS, VBN goes to VSS and VBP to VDD, and every gate of the
