@@ -71,7 +71,7 @@ The transconductances follow the pad level and the mirror rather than the consta
 which sets only the cascode gates, and the inductance moves by 12% over the three corners.
 
 The bias is a beta multiplier with an rppd resistor and a start-up branch whose kick device
-turns off once the loop runs; the branch's long pull-up then draws about 1.3 uA. VBN is two
+turns off once the loop runs, and its long pull-up then draws about 1.3 uA. VBN is two
 stacked nMOS diodes. VBP is a stack of two pMOS replicas of M2 and its cascode, so it follows
 VDD and keeps M2 saturated at the nominal pad level at every corner.
 

@@ -49,8 +49,8 @@ triode.
 | 3 | attempt 2 at 90 um with M1 at L = 0.55 um | 3.2% | -58 nH |
 
 None reaches 2%, and each costs inductance. A scratch run with VBN held by an ideal source
-and VBP tied to VDD by one still gave 3.5%, so better bias lines alone cannot meet the row;
-the core's own loop gain at dc and M1's output conductance must fall too. The widened
+and VBP tied to VDD by one still gave 3.5%, so better bias lines alone cannot meet the row.
+The core's own loop gain at dc and the output conductance of M1 must fall too. The widened
 cascode below brought the change to 4.5% and por_100us to 8.27 us. Raising VBP by widening
 the lower diode of its stack (MP2 at 4.2 and 5.5 um) keeps the VBP sink further from triode
 and gives 4.1% and 3.7%, but the fast and hot crossing then moves from -87.9 to -91.9 and
