@@ -54,7 +54,9 @@ let supply = -i(vvdd)
 
 * power-down current
 let in_off = (time ge (t0 - 200n)) * (time lt t0)
-let i_pd_ua = mean(supply * in_off) / mean(in_off) * 1e6
+let off_start = t0 - 200n
+meas tran supply_off avg i(vvdd) from=$&off_start to=$&t0
+let i_pd_ua = -supply_off * 1e6
 
 * supply current within 2 percent
 let band_i = abs(supply_final) * 0.02
@@ -69,7 +71,7 @@ if vecmax(error_i * in_tail) gt (band_i / 2)
 end
 
 * pad within 1 percent of its change
-let pad_off = vecmax(v(pad) * in_off) 
+let pad_off = vecmax(v(pad) * in_off)
 let band = abs(pad_final - pad_off) * 0.01
 if band lt 0.2m
   let band = 0.2m
