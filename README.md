@@ -112,7 +112,7 @@ which writes `zin.s1p` and prints the inductance and resistance. The second runs
     make test
 
 `.ci/run` installs what it uses, builds the netlists, runs `make test` and then
-`signoff run` on every configuration in `signoff/`. A whole run on a clean clone took 44 to 51 s
+`signoff run` on every configuration in `signoff/`. A whole run on a clean clone took 44 to 55 s
 on 8 cores.
 
 | target | what it does |
