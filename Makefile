@@ -33,7 +33,7 @@ SWEEP_CONFIG := sweeps/crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(SWEEP_CONFIG))
 LOCKED_CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := zin wake por_1us
-VPAD_LEVELS := 1.08,1.2,1.32
+VPAD_LEVELS := 1.17,1.3,1.43
 VDD_LEVELS := 3.0,3.6
 SWEEP_CORES := 3
 SIM := signoff sim $(SWEEP_CONFIG)
@@ -64,7 +64,7 @@ headroom: netlists
 mismatch_cold: netlists
 	rm -rf build/sweeps/mismatch_cold build/sweeps/mismatch_cold.log
 	@mkdir -p build/sweeps; log=build/sweeps/mismatch_cold.log; \
-	command="signoff sim signoff/odenic.toml zin --corner ss_cold --at vpad=1.08 --samples 20 \
+	command="signoff sim signoff/odenic.toml zin --corner ss_cold --at vpad=1.17 --samples 20 \
 	  -j $(SWEEP_CORES) --out build/sweeps/mismatch_cold"; \
 	echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP)
-	python3 sweeps/mismatch.py build/sweeps/mismatch_cold/spec/values.csv --row l_100m_mismatch --figure zin.l_100m_nh --where "ss_cold vpad=1.08" --samples 20
+	python3 sweeps/mismatch.py build/sweeps/mismatch_cold/spec/values.csv --row l_100m_mismatch --figure zin.l_100m_nh --where "ss_cold vpad=1.17" --samples 20

@@ -1,6 +1,6 @@
 odenic por_1us: supply current settling after a 1 us power-on ramp
 
-.param vpad = 1.2
+.param vpad = 1.3
 .param tramp = 1u
 .param tcross = {tramp * 3.0 / vdd}
 .param tpad = {tramp * 2 * vpad / vdd}
@@ -18,12 +18,15 @@ lload pad load_q 120n
 rq load_q load_r 3.77 noisy=0
 rload load_r 0 500 noisy=0
 
+* pad bias rail, the same source as the port's dc level
+vref ref 0 dc {vpad} pwl(0 0 {tpad} {vpad})
+
 * supply ramp with EN held high
 vvdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 ven en_drive 0 {ven}
 ren en_drive en 1k noisy=0
 
-xdut pad en vdd 0 odenic
+xdut pad ref en vdd 0 odenic
 
 * the operating point starts from a running bias, so a dead bias cannot pass as final
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}

@@ -1,6 +1,7 @@
 odenic supply: whole supply current against VDD from 3.0 to 3.6 V
 
-.param vpad = 1.2
+.param vpad = 1.3
+.param refoffset = 0
 .include "$ROOT/cells/odenic.spice"
 
 * port
@@ -12,12 +13,15 @@ lload pad load_q 120n
 rq load_q load_r 3.77 noisy=0
 rload load_r 0 500 noisy=0
 
+* pad bias rail
+vref ref 0 {vpad + refoffset}
+
 * supply and enable
 vvdd vdd 0 {vdd}
 ven en_drive 0 {ven}
 ren en_drive en 1k noisy=0
 
-xdut pad en vdd 0 odenic
+xdut pad ref en vdd 0 odenic
 
 * the operating point starts from a running bias, so a dead bias cannot pass as final
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
@@ -30,7 +34,11 @@ meas dc supply_307 find supply at=3.07
 meas dc supply_360 find supply at=3.6
 let i_307_ma = supply_307 * 1e3
 let i_360_ma = supply_360 * 1e3
-let supply_change_pct = (i_360_ma - i_307_ma) / i_360_ma * 100
-print i_307_ma i_360_ma supply_change_pct
+
+* largest deviation from the 3.6 V value over 3.07 to 3.6 V
+let in_range = (v(vdd) ge 3.07) * (v(vdd) le 3.6)
+let deviation = abs(supply - supply_360) * in_range
+let supply_dev_pct = vecmax(deviation) / supply_360 * 100
+print i_307_ma i_360_ma supply_dev_pct
 .endc
 .end

@@ -1,14 +1,13 @@
 odenic wake: power-down and wake-up from EN at a steady supply
 
-.param vpad = 1.2
+.param vpad = 1.3
+.param refoffset = 0
 .param toff = 2u
 .param tevent = {toff + 20u}
 .param tstop = {tevent + 3u}
 .csparam tevent = {tevent}
 .csparam tstop = {tstop}
 .csparam supply_level = {vdd}
-* bias resistor Rb of odenic_bias (rppd 1 x 19 um) at the corner's sheet resistance, temperature aside
-.csparam rb_ohm = {rsh_rppd * 19 / 1.006 + 70}
 .include "$ROOT/cells/odenic.spice"
 
 * port
@@ -20,18 +19,21 @@ lload pad load_q 120n
 rq load_q load_r 3.77 noisy=0
 rload load_r 0 500 noisy=0
 
+* pad bias rail
+vref ref 0 {vpad + refoffset}
+
 * supply and enable
 vvdd vdd 0 {vdd}
 ven en_drive 0 dc {ven} pwl(0 {ven} {toff} {ven} {toff + 1n} 0 {tevent} 0 {tevent + 1n} {ven})
 ren en_drive en 1k noisy=0
 
-xdut pad en vdd 0 odenic
+xdut pad ref en vdd 0 odenic
 
 * the operating point starts from a running bias, so a dead bias cannot pass as final
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 .options reltol=1e-5 method=gear
-.save v(pad) i(vvdd) i(vport) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.nr)
+.save v(pad) i(vvdd) i(vport)
 
 .control
 set num_threads=1
@@ -42,7 +44,6 @@ let supply_final = -i(vvdd)
 let port_final = -i(vport)
 let p_active_mw = supply_final * supply_level * 1e3
 let i_port_ma = port_final * 1e3
-let i_bias_ua = v(xdut.xbias.nr) / rb_ohm * 1e6
 
 tran 0.1n $&tstop 0 2n
 let pad_final = op1.v(pad)
@@ -91,7 +92,6 @@ let tail_low = -vecmax(-v(pad) * in_tail + (1 - in_tail) * -1e3)
 let osc_pp_mv = (tail_high - tail_low) * 1e3
 let p_active_mw = op1.p_active_mw
 let i_port_ma = op1.i_port_ma
-let i_bias_ua = op1.i_bias_ua
-print i_pd_ua wake_ns settle_ns osc_pp_mv p_active_mw i_port_ma i_bias_ua
+print i_pd_ua wake_ns settle_ns osc_pp_mv p_active_mw i_port_ma
 .endc
 .end

@@ -1,6 +1,7 @@
 odenic weights: inductance added per picofarad at each node of the core, at 100 MHz
 
-.param vpad = 1.2
+.param vpad = 1.3
+.param refoffset = 0
 .param probe = 10f
 .include "$ROOT/cells/odenic.spice"
 
@@ -13,12 +14,15 @@ lload pad load_q 120n
 rq load_q load_r 3.77 noisy=0
 rload load_r 0 500 noisy=0
 
+* pad bias rail
+vref ref 0 {vpad + refoffset}
+
 * supply and enable
 vvdd vdd 0 {vdd}
 ven en_drive 0 {ven}
 ren en_drive en 1k noisy=0
 
-xdut pad en vdd 0 odenic
+xdut pad ref en vdd 0 odenic
 
 * the operating point starts from a running bias, so a dead bias cannot pass as final
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
@@ -27,10 +31,11 @@ xdut pad en vdd 0 odenic
 cprobe_l xdut.xcore.l 0 1e-21
 cprobe_x xdut.x 0 1e-21
 cprobe_pad pad 0 1e-21
-cprobe_n1 xdut.xcore.n1 0 1e-21
 cprobe_n2 xdut.xcore.n2 0 1e-21
 cprobe_ret xdut.xcore.ret 0 1e-21
 cprobe_s1 xdut.xcore.s1 0 1e-21
+cprobe_s1r xdut.xcore.s1r 0 1e-21
+cprobe_t xdut.xcore.t 0 1e-21
 .csparam probe = {probe}
 
 .control
@@ -42,7 +47,7 @@ let y_load = 1 / (503.77 + j(omega * 120n))
 let l_base = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
 let l_100m_nh = l_base * 1e9
 print l_100m_nh
-foreach node l x pad n1 n2 ret s1
+foreach node l x pad n2 ret s1 s1r t
   alter cprobe_$node = $&probe
   ac lin 1 100meg 100meg
   let omega = 2 * pi * frequency

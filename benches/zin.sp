@@ -1,6 +1,7 @@
 odenic zin: impedance at the pad in the reference environment
 
-.param vpad = 1.2
+.param vpad = 1.3
+.param refoffset = 0
 .include "$ROOT/cells/odenic.spice"
 
 * port
@@ -12,12 +13,15 @@ lload pad load_q 120n
 rq load_q load_r 3.77 noisy=0
 rload load_r 0 500 noisy=0
 
+* pad bias rail
+vref ref 0 {vpad + refoffset}
+
 * supply and enable
 vvdd vdd 0 {vdd}
 ven en_drive 0 {ven}
 ren en_drive en 1k noisy=0
 
-xdut pad en vdd 0 odenic
+xdut pad ref en vdd 0 odenic
 
 * the operating point starts from a running bias, so a dead bias cannot pass as final
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}

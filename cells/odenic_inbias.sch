@@ -7,27 +7,57 @@ E {}
 C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=X}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RS
-w=10u
+w=24u
 l=0.65u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 400 170 0 0 {name=l3 sig_type=std_logic lab=PAD}
-C {lab_pin.sym} 400 230 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CP
+T {series input resistor, 10 ohm, small so that i2 rs leaves the pair near balance} 240 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 170 0 0 {name=l3 sig_type=std_logic lab=PAD}
+C {lab_pin.sym} 600 230 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CP
 model=cparasitic
 C=30f
 spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=l5 sig_type=std_logic lab=X}
-C {lab_pin.sym} 500 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=CX
+T {pad wiring estimate} 640 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 170 0 0 {name=l5 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1000 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CX
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {iopin.sym} 0 100 0 0 {name=p1 lab=PAD}
-C {iopin.sym} 0 140 0 0 {name=p2 lab=X}
-C {iopin.sym} 0 180 0 0 {name=p3 lab=VSS}
-T {series input resistor, 24 ohm, sets the dc level of X at VPAD + I2 Rs} 240 170 0 0 0.2 0.2 {}
-T {pad wiring estimate} 420 170 0 0 0.2 0.2 {}
+T {wiring estimate} 1040 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 170 0 0 {name=l7 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1400 230 0 0 {name=l8 sig_type=std_logic lab=REFF}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RREF
+w=1u
+l=4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+T {rail filter, about 1 kohm, carries only gate leakage} 1440 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 170 0 0 {name=l9 sig_type=std_logic lab=REFF}
+C {lab_pin.sym} 1800 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CREF
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+T {makes the reference gate an ac ground from 20 to 300 mhz} 1840 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 420 0 0 {name=l11 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 200 480 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 450 0 0 {name=CRW
+model=cparasitic
+C=20f
+spiceprefix=X}
+T {wiring estimate} 240 390 0 0 0.2 0.2 {}
+C {iopin.sym} -200 100 0 0 {name=p1 lab=PAD}
+C {iopin.sym} -200 140 0 0 {name=p2 lab=X}
+C {ipin.sym} -200 180 0 0 {name=p3 lab=REF}
+C {opin.sym} -200 220 0 0 {name=p4 lab=REFF}
+C {iopin.sym} -200 260 0 0 {name=p5 lab=VSS}

@@ -172,7 +172,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 T {0.4 pf in about 2 ns} 3270 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3720 70 0 1 {name=l57 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3720 70 0 1 {name=l57 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 3720 130 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3680 100 0 0 {name=l59 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 3720 100 0 1 {name=l60 sig_type=std_logic lab=VSS}
@@ -183,7 +183,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {small, light load on vbn} 3770 90 0 0 0.2 0.2 {}
+T {small, light load on vbt} 3770 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3720 330 0 1 {name=l61 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3720 270 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3680 300 0 0 {name=l63 sig_type=std_logic lab=EN_H}
@@ -213,7 +213,7 @@ T {estimated wire load} 770 590 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=EN}
 C {opin.sym} -200 140 0 0 {name=p2 lab=EN_H}
 C {opin.sym} -200 180 0 0 {name=p3 lab=ENB_H}
-C {iopin.sym} -200 220 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -200 220 0 0 {name=p4 lab=VBT}
 C {iopin.sym} -200 260 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -200 300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=VSS}
