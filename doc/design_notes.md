@@ -1,9 +1,90 @@
 # Design notes
 
 Each note is a failure met during design, with its cause and its fix. Figures name their
-bench and corner and come from the schematic netlists.
+bench and corner and come from the schematic netlists. The notes under "First cut" concern the
+core with a single input device on the pad, which the bias-set core below replaced.
 
-## Sizing with cascode gates that followed the signal
+## Bias-set core
+
+### Filtering the pad's level out of the pair
+
+A source-coupled pair whose reference gate is low-passed from the pad, or R2 returned to a
+node that a slow loop sets, removes the inverter's dc conductance below the filter's corner. A
+scratch deck with the reference gate low-passed from the pad gave, at tt, a step settling of
+396 ns with a 1 MHz corner (200 ns limit) while L(300)/L(50) was 1.26, and a step settling of
+164 ns with a 2.4 MHz corner while L(300)/L(50) was 1.70 (1.3 limit). No corner meets both, so
+the reference gate is a quiet dc input, REF, tied at the tile to the rail that holds the pad.
+
+### The tail gate line moved with the pad
+
+With the tail sinks' gate line VBT fed from a 12 um thin-oxide diode at 80 uA, the zin bench
+gave L(300)/L(50) of 1.23 to 1.64, because the sinks' gate-drain capacitance carried the tail
+node's swing onto VBT and the tail current followed the pad at RF. A scratch run with a 60 pF
+capacitor on VBT gave 0.94. CT, a cmim of 85 x 85 um on VBT inside the core, brings the ratio to
+0.87 to 0.88 at the three corners.
+
+### Thin-oxide leakage and a thin-oxide device across the supply
+
+The first thin-oxide tail gave 2.3 uA of power-down current at ff_hot against 1 uA, through
+the tail sinks from the pair's sources. The VBP sink was also thin oxide with its drain on VBP,
+which the power-down cell holds at VDD, so 3.6 V stood across it. An enable switch MEN under the
+tail blocks the leakage (0.006 uA at ff_hot), and the VBP sink MNR is now a thick-oxide device
+mirrored from the beta multiplier's vn.
+
+### The tail switch changed the tail's ratio
+
+MEN's drop of 16 mV lowered the tail current by 16% at tt, because the thin-oxide tail runs
+near its threshold. MENB, a switch at the same current density, now sits under the tail's
+reference diode MBT.
+
+### Long bias mirrors slowed the wake-up
+
+Mirrors of 2 and 3 um in the beta multiplier lowered its supply sensitivity but took the wake
+bench to 190 to 375 ns, because the start-up kick had to charge their gates. The mirrors are
+1 um again and the kick device MSU is 8 um wide. The wake bench gives 49 to 105 ns for the supply
+current and 74 to 133 ns for the pad.
+
+### Mismatch came from the beta multiplier
+
+The 20-sample set at ss_cold first spread from -96 to -60 nH. A 2 mV offset in each device's
+gate, one device at a time at ss_cold, moved L by -3.6 nH (bias M1), +2.6 (bias M2), -2.9 (M3),
++1.9 (M4), -2.0 (MBT), +1.8 (MT) and less than 0.4 nH for the pair, M2, M2C and MD. M1 and M2 of
+the beta multiplier were made four times larger and M3, M4 and M5 got 0.3 V of rppd
+degeneration. The set at ss_cold now spreads from -74.1 to -58.8 nH.
+
+### The tail lacked headroom at the pad's low end
+
+With the pad at 1.08 V the tail node sat 0.15 to 0.25 V above VSS, and the thin-oxide tail
+went into triode (-93 mV at ss MOS, bcs passives, 85 C). The pad's nominal level is now 1.3 V
+(1.17 to 1.43 V), which M2 and M2C still accept at 3.6 V. At 3.0 V with hot corners they do
+not (see below).
+
+### The VBP replica left M2 at the edge of saturation
+
+A replica of M2C under an rppd drop from VDD, with a thin-oxide sink, put VBP at 0.07 to
+0.13 V at 3.07 V. The sink went into triode and n2 moved with VDD. A thick-oxide sink from vn
+and an rppd drop of about 1.1 V now give M2 at least 133 mV of margin at the locked corners'
+supplies (headroom sweep). The drop grows with the loop current, as M2's saturation voltage does.
+
+### Supply sensitivity of the whole current
+
+The supply bench gives the largest deviation of the whole supply current from its 3.6 V value
+over 3.07 to 3.6 V. The tail and I2 follow the beta multiplier, so its current's dependence on
+VDD returns about twice in I2 through VSG2 = VSG(MD) + I1 RL.
+
+| attempt | change | supply figure at ff_hot | cost |
+|---|---|---|---|
+| 1 | beta multiplier mirrors at 2 um, the VBP drop from a pMOS diode | 5.6% (sign-off run) | wake 148 to 168 ns, the ss_cold mismatch set out to -84.7 nH |
+| 2 | the final core with a cascode on the beta multiplier's M2 and a stacked diode | 2.8 to 3.2% | 31% at ss_cold, where the stack runs out of headroom at 3.0 V, and -75.4 nH there |
+| 3 | the final core, 1 um mirrors with rppd degeneration | 8.9 to 9.4% | none, taken |
+
+None reaches 1%, so supply_flat and por_100us stay pending. A supply-independent reference for
+the tail (a cascoded beta multiplier with its own headroom at 3.0 V and ss_cold) is the open
+lever.
+
+## First cut
+
+### Sizing with cascode gates that followed the signal
 
 The first sizing runs drove the cascode gates from controlled sources that tracked X and L,
 to keep both cascodes saturated while the sizes moved. Those runs gave -44 nH at tt. With
@@ -11,14 +92,14 @@ fixed gate voltages the same sizes gave -55 nH, because the tracking sources had
 both cascodes at RF. The sizes were then set again with fixed gate voltages, and every later
 figure comes from the bias cell itself.
 
-## The inductance follows the L to R time constant
+### The inductance follows the L to R time constant
 
 Over a wide sweep of M2, MD and RL, L(100 MHz)/Re(Zin) stayed between 0.22 and 0.33 ns. A
 wide M2 raises Cgs2 faster than g2, so the sweep settled on a small M2 (70 um) at high
 overdrive with MD and RL sized for I2 near 2.2 I1. The cost is headroom: M2 needs about
 1.0 V across it, which sets how VBP must be made.
 
-## VBP left M2 at the edge of saturation
+### VBP left M2 at the edge of saturation
 
 The first bias made VBP from two 7/1 um pMOS diodes at the loop current, VDD - 2.67 V. M2
 then sat at the edge of its triode region, and the 10 kohm line let the cascode gate follow
@@ -27,13 +108,13 @@ now a stack of two pMOS replicas at M2's current density, fed by four times the 
 current, and M2C sits in its own well. zin then gave -55.0 nH at tt, within 2.3% from 50
 to 150 MHz.
 
-## VBN left M1 near triode at ff_hot
+### VBN left M1 near triode at ff_hot
 
 With VBN at 2.07 V at ff_hot, n1 sat 0.8 V above VSS and M1's drain-source voltage equalled
 its overdrive. The diodes of the VBN stack were narrowed to 2 um, which raises VBN to 2.43 V
 at tt and n1 to 1.03 V.
 
-## Supply sensitivity of the whole current
+### Supply sensitivity of the whole current
 
 The supply bench gave a change of 5.4% from 3.07 to 3.6 V at ff_hot, so por_100us read
 9.17 us there against 2 us. At that corner I2 rose 6% and I1 3%. I1 moves through the
@@ -58,7 +139,7 @@ and gives 4.1% and 3.7%, but the fast and hot crossing then moves from -87.9 to 
 source instead of the 50-ohm port the change is 3.1%, so about a third of it comes through
 the dc loop across Rs and the port.
 
-## Fast and hot at the low supply
+### Fast and hot at the low supply
 
 At ff_hot with VDD at 3.0 V and the pad at 1.32 V, zin gave -120.6 nH. The high pad level
 raises I1 and I2 while the low supply leaves VBP at VSS, so n2 sits one Vsg of M2C above
@@ -68,7 +149,7 @@ Vsg and gives -87.9 nH, and the cmim went from 3 x 3 to 2 x 2 um to keep the pad
 inside the limit at ss_cold (-74.5 nH at 1.08 V). The case is kept as the row
 l_100m_hot_low_supply and is pending.
 
-## An operating point that finds a dead bias
+### An operating point that finds a dead bias
 
 Without a nodeset the operating point of a bench can settle on the bias loop's zero-current
 state, and a bench that takes its final value from that point passes a dead bias. Every bench
@@ -76,13 +157,13 @@ now sets v(xdut.xbias.vn) and v(xdut.xbias.vp) to their running levels as a node
 fault dead_startup, which ties the start-up device's gate to VSS, fails the wake row at
 every corner.
 
-## Slow first start-up of the bias
+### Slow first start-up of the bias
 
 The first start-up pull-up was two 20 um devices in series, gated by ENB_H. The ENB_H edge
 pushed the sense node to -0.47 V and the long channel recharged slowly, so the bias took 57
 to 75 ns to start. One 0.3/24 um device brings it to 46 ns or less at every corner.
 
-## Bench mistakes
+### Bench mistakes
 
 A vector made in the operating point's plot is not visible in the transient plot, so the
 benches name it as op1.NAME. A `.save` list also limits what the operating point keeps, so the
