@@ -80,9 +80,8 @@ VDD returns about twice in I2 through VSG2 = VSG(MD) + I1 RL.
 
 A fourth try put the cascode gate one rppd drop above vn instead of one VGS. It gave 2.7% at
 ff_hot and 35% at ss_cold, where by hand calculation the stack leaves M2 of the beta multiplier
-about 0.13 V at 3.07 V, and
-was not taken. None reaches 1%, so supply_flat and por_100us stay pending. A supply-independent reference for
-the tail (a cascoded beta multiplier with its own headroom at 3.0 V and ss_cold) is the open
+about 0.13 V at 3.07 V, and was not taken. None reaches 1%, so supply_flat and por_100us stay
+pending. A supply-independent reference for the tail (a cascoded beta multiplier with its own headroom at 3.0 V and ss_cold) is the open
 lever.
 
 ## First cut
