@@ -81,8 +81,8 @@ VDD returns about twice in I2 through VSG2 = VSG(MD) + I1 RL.
 A fourth try put the cascode gate one rppd drop above vn instead of one VGS. It gave 2.7% at
 ff_hot and 35% at ss_cold, where by hand calculation the stack leaves M2 of the beta multiplier
 about 0.13 V at 3.07 V, and was not taken. None reaches 1%, so supply_flat and por_100us stay
-pending. A supply-independent reference for the tail (a cascoded beta multiplier with its own headroom at 3.0 V and ss_cold) is the open
-lever.
+pending. A supply-independent reference for the tail, a cascoded beta multiplier with its own
+headroom at 3.0 V and ss_cold, is the open lever.
 
 ## First cut
 
@@ -105,8 +105,8 @@ overdrive with MD and RL sized for I2 near 2.2 I1. The cost is headroom: M2 need
 
 The first bias made VBP from two 7/1 um pMOS diodes at the loop current, VDD - 2.67 V. M2
 then sat at the edge of its triode region, and the 10 kohm line let the cascode gate follow
-the signal: zin gave -91 nH at tt, falling from -100 to -86 nH between 50 and 150 MHz. VBP is
-now a stack of two pMOS replicas at M2's current density, fed by four times the loop
+the signal: zin gave -91 nH at tt, falling from -100 to -86 nH between 50 and 150 MHz. VBP became
+a stack of two pMOS replicas at M2's current density, fed by four times the loop
 current, and M2C sits in its own well. zin then gave -55.0 nH at tt, within 2.3% from 50
 to 150 MHz.
 
@@ -148,8 +148,8 @@ raises I1 and I2 while the low supply leaves VBP at VSS, so n2 sits one Vsg of M
 VSS and M2 falls out of saturation. A wider M2 (110 um, MD and the replica scaled) made it
 worse (-132 nH) and brought Re(Zin) to -152 ohm. Widening M2C from 60 to 100 um lowers that
 Vsg and gives -87.9 nH, and the cmim went from 3 x 3 to 2 x 2 um to keep the pad-level rows
-inside the limit at ss_cold (-74.5 nH at 1.08 V). The case is kept as the row
-l_100m_hot_low_supply and is pending.
+inside the limit at ss_cold (-74.5 nH at 1.08 V). The case was kept as the row
+l_100m_hot_low_supply, which the bias-set core meets.
 
 ### An operating point that finds a dead bias
 
