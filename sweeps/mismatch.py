@@ -11,7 +11,7 @@ def main():
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--row", required=True)
     parser.add_argument("--figure", required=True, help="the row's figure, BENCH.NAME, for the printed title")
-    parser.add_argument("--where", required=True, help="the case before ' sample N', such as 'ss_cold vpad=1.08'")
+    parser.add_argument("--where", required=True, help="the case before ' sample N', such as 'ss_cold vpad=1.17'")
     parser.add_argument("--samples", type=int, required=True)
     args = parser.parse_args()
     found = {}
