@@ -142,7 +142,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {replica of m2c at its current density} 640 640 0 0 0.2 0.2 {}
+T {replica of m2c at a lower current density, so n2 sits a little above the drop of rp} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 670 0 1 {name=l39 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 980 700 0 0 {name=l40 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 730 0 1 {name=l41 sig_type=std_logic lab=VSS}

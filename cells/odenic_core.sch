@@ -61,7 +61,7 @@ ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {one tail for both halves, thin oxide for a low saturation voltage, 6.7 times the vbt diode} 1840 140 0 0 0.2 0.2 {}
+T {one tail for both halves, thin oxide for a low saturation voltage, 4.4 times the vbt diode} 1840 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 420 0 1 {name=l17 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 180 450 0 0 {name=l18 sig_type=std_logic lab=EN_H}
 C {lab_pin.sym} 220 480 0 1 {name=l19 sig_type=std_logic lab=VSS}
