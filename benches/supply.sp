@@ -36,7 +36,8 @@ let i_307_ma = supply_307 * 1e3
 let i_360_ma = supply_360 * 1e3
 
 * largest deviation from the 3.6 V value over 3.07 to 3.6 V
-let in_range = (v(vdd) ge 3.07) * (v(vdd) le 3.6)
+* The sweep's points carry rounding error, so the range is widened by 1 uV to keep both ends.
+let in_range = (v(vdd) ge 3.07 - 1e-6) * (v(vdd) le 3.6 + 1e-6)
 let deviation = abs(supply - supply_360) * in_range
 let supply_dev_pct = vecmax(deviation) / supply_360 * 100
 print i_307_ma i_360_ma supply_dev_pct

@@ -69,7 +69,7 @@ reason for none, and the test or run that covers it. Figures are from the schema
    * - R9
      - At ff_hot the 100 us power-on row needs the supply current within 2% from 3.07 to 3.6 V.
      - serious
-     - Not met. The whole current changes 9.4% at ff_hot, through the beta multiplier's supply
+     - Not met. The whole current changes 9.6% at ff_hot, through the beta multiplier's supply
        sensitivity. Three attempts are in the design notes.
      - por_100us, supply_flat, pending
    * - m1
@@ -159,7 +159,7 @@ reason for none, and the test or run that covers it. Figures are from the schema
    * - T8
      - The whole supply current at ff_hot changed from 4.45 to 4.71 mA between 3.07 and 3.6 V.
      - serious
-     - Not met, 9.4% now. Three attempts are in the design notes.
+     - Not met, 9.6% now. Three attempts are in the design notes.
      - supply_flat, por_100us, pending
    * - T9
      - L(100 MHz)/Re(Zin) was 0.31 ns, so L and Re could not both have margin.
@@ -214,7 +214,7 @@ reason for none, and the test or run that covers it. Figures are from the schema
    * - V5
      - The supply current at ff_hot changed 11.5 to 12.4%, and por_100us read 14.0 us.
      - serious
-     - Not met (9.4%, 13.3 us).
+     - Not met (9.6%, 13.3 us).
      - supply_flat, por_100us, pending
    * - V6
      - Power-down current at ff_hot was 7.5 uA, through M2C with VBP unheld and through the

@@ -1,10 +1,11 @@
 # odenic
 
 odenic is a negative-inductance IP for IHP SG13G2. It presents about -53 nH in series with
-about -170 ohm at one dc-coupled pad from 20 to 300 MHz. One cell sits under each patch of a
+about -170 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, schematic). One cell sits under each patch of a
 reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
 widens the tile's bandwidth. The tile is duty-cycled with the radio, so the cell powers down
-to nanoamperes and wakes in about 50 to 130 ns without ringing.
+to nanoamperes and wakes in about 50 to 130 ns without ringing (wake bench, three corners,
+schematic).
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
@@ -58,9 +59,9 @@ The project adds rows of its own, in the same run.
 | L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -71.2 | ff_hot, 1.43 V | met, schematic |
 | power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | 15 mW | 14.70 | tt, 1.43 V | met, schematic |
 | L and Re with REF 20 mV off the pad | as above | -65.4 nH, -157.7 ohm | ss_cold, ff_hot | met, schematic |
-| supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.43% | ff_hot, 1.43 V | missed, pending |
+| supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.63% | ff_hot, 1.43 V | missed, pending |
 
-Outside the sign-off, `make crossings` runs slow transistors with low-corner passives and fast
+Outside the sign-off, on the schematic netlists, `make crossings` runs slow transistors with low-corner passives and fast
 transistors with high-corner passives at -40 and 85 C, 3.0 and 3.6 V and the three pad levels.
 Two crossings miss a limit and are pending: slow with low passives at 85 C and 3.0 V gives
 -90.7 nH with the pad at 1.43 V, and fast with high passives at -40 C gives Re(Zin) -146 ohm at
@@ -76,7 +77,7 @@ The pad's dc level reaches the core only as common mode. The input device is a s
 pair of sg13_hv_nmos devices: M1 on the input node X and M1R on REFF, a filtered copy of the
 tile's pad rail REF. The two halves share one thin-oxide tail MT, fed from the beta multiplier,
 through the two halves of R2, so the tail and not the pad sets their currents. The pad's
-tolerance moves L by about 6% at tt. A dc-coupled negative resistance keeps its dc conductance,
+tolerance moves L by about 6% at tt (zin bench, schematic). A dc-coupled negative resistance keeps its dc conductance,
 so a filter or slow loop that removed the pad's level would also remove that conductance, and
 either the step settling or L(300)/L(50) would fail (design plan, first section).
 
@@ -84,7 +85,8 @@ M1's drain drives the load node L. M1R's drain returns to ret, the node that RL 
 MD share, so MD carries the whole tail current and ret stays quiet. The output device M2 is an
 sg13_hv_pmos from VDD whose drain feeds X through the cascode M2C. Its current follows the
 tail through VSG2 = VSG(MD) + I1 RL, so K tracks the rppd sheet resistance squared, as the
-constant-gm bias intends: L is -47.8 nH at ff_hot, -52.5 nH at tt and -63.5 nH at ss_cold.
+constant-gm bias intends: L is -47.8 nH at ff_hot, -52.5 nH at tt and -63.5 nH at ss_cold
+(zin bench, schematic).
 The load of the inverter is Cgs2, a small cap_cmim trim capacitor and RL, an rppd. R2, RL and
 the bias resistor Rb are all rppd.
 

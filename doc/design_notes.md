@@ -76,12 +76,13 @@ VDD returns about twice in I2 through VSG2 = VSG(MD) + I1 RL.
 |---|---|---|---|
 | 1 | beta multiplier mirrors at 2 um, the VBP drop from a pMOS diode | 5.6% (sign-off run) | wake 148 to 168 ns, the ss_cold mismatch set out to -84.7 nH |
 | 2 | the final core with a cascode on the beta multiplier's M2 and a stacked diode | 2.8 to 3.2% | 31% at ss_cold, where the stack runs out of headroom at 3.0 V, and -75.4 nH there |
-| 3 | the final core, 1 um mirrors with rppd degeneration | 8.9 to 9.4% | none, taken |
+| 3 | the final core, 1 um mirrors with rppd degeneration | 9.1 to 9.6% | none, taken |
 
 A fourth try put the cascode gate one rppd drop above vn instead of one VGS. It gave 2.7% at
 ff_hot and 35% at ss_cold, where by hand calculation the stack leaves M2 of the beta multiplier
 about 0.13 V at 3.07 V, and was not taken. None reaches 1%, so supply_flat and por_100us stay
-pending. A supply-independent reference for the tail, a cascoded beta multiplier with its own
+pending. Attempts 1, 2 and 4 were measured before the bench kept its 3.07 V point, which reads
+about 0.2 points low. A supply-independent reference for the tail, a cascoded beta multiplier with its own
 headroom at 3.0 V and ss_cold, is the open lever.
 
 ## First cut

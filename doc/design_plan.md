@@ -85,5 +85,5 @@ current and 74 to 133 ns for the pad at the three corners.
 ## Supply
 
 The tail and I2 come from the beta multiplier, whose current moves with VDD through
-channel-length modulation in its 1 um mirrors. The supply bench gives 8.9 to 9.4% from 3.07 to
+channel-length modulation in its 1 um mirrors. The supply bench gives 9.1 to 9.6% from 3.07 to
 3.6 V at ff_hot, against the 1% of the plan. This is open.

@@ -12,9 +12,9 @@ less. Both are missed, and the own row supply_flat is pending.
 
 | pad (V) | 3.07 V (mA) | 3.6 V (mA) | largest deviation |
 |---|---|---|---|
-| 1.17 | 5.628 | 6.192 | 8.92% |
-| 1.3 | 5.751 | 6.341 | 9.11% |
-| 1.43 | 5.827 | 6.447 | 9.43% |
+| 1.17 | 5.628 | 6.192 | 9.10% |
+| 1.3 | 5.751 | 6.341 | 9.30% |
+| 1.43 | 5.827 | 6.447 | 9.63% |
 
 The tail and I2 follow the beta multiplier's current, which rises with VDD through
 channel-length modulation, and I2 takes it about twice through VSG2 = VSG(MD) + I1 RL. The
