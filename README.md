@@ -121,7 +121,7 @@ the port and REF this way. REF and the pad's dc level may differ by the bias tee
 The negative resistance sits across the pad's own capacitance, so the pad is stable only
 while the impedance that drives it stays below |Re Zin| (about 160 ohm) at every frequency,
 dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
-meets this, and the step bench shows the pad settling in under 2 ns there. The 504-ohm load
+meets this, and the step bench shows the pad settling in under 2 ns there (three corners, schematic). The 504-ohm load
 alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
 here. The tile must therefore hold the pad through a source well below 160 ohm at every
 frequency.
