@@ -1,8 +1,49 @@
 # Design notes
 
 Each note is a failure met during design, with its cause and its fix. Figures name their
-bench and corner and come from the schematic netlists. The notes under "First cut" concern the
-core with a single input device on the pad, which the bias-set core below replaced.
+bench and corner, and come from the schematic netlists except under "Drawn core", where the
+netlist is named. The notes under "First cut" concern the core with a single input device on
+the pad, which the bias-set core below replaced.
+
+## Drawn core
+
+### The schematic overstated the inductance
+
+On the extracted core the zin bench gave -36.9 nH at tt, -45.0 nH at ss_cold and -33.2 nH at
+ff_hot, against -52.5, -63.5 and -47.8 nH on the schematic with its estimated wire loads. The
+extracted devices carry pre_layout=0, which takes the kit model's own estimate of the gate's
+fringe capacitance (cfrw) and part of its overlap length out, because the extraction gives the
+metal around the gate. That estimate had been worth about 18 nH at ss_cold. A scratch run of the
+extracted netlist without its capacitors gave -39.8 nH at ss_cold, and with them -45.0 nH, so the
+drawn wiring itself adds -5.2 nH there. Re(Zin) moved by less than 4 ohm. The trim capacitor C went
+from one 2 x 2 um cmim to four 3.1 x 3.1 um units beside L, which brings L back to -45.7 nH at tt,
+-56.9 nH at ss_cold and -40.0 nH at ff_hot on the extracted core (zin bench).
+
+### First layout faults
+
+The first drawing failed the kit's DRC on the thick-oxide space between the units of the pair
+(0.86 um), the NWell enclosure of the VDD tie under thick oxide (0.62 um), the pSD, EXTBlock and
+SalBlock spaces between the rppd resistors, and TopMetal1 width and notches around C and CT. The
+pair is now under one ThickGateOx shape, the VDD tie sits 0.7 um inside the well, the resistors
+stand 1 um apart, and each top plate is one TopMetal1 shape. The gate straps of the mirror row
+landed on the ret and L buses within 0.3 um of the pair's drain straps (M1.b, V1.b). Each strap
+now takes the place on its gate pad furthest from the pair's straps.
+
+### Couplings between the buses
+
+The X and REFF gate buses under the pair first ran 0.3 um apart and gave 3.65 fF between them,
+-0.5 nH at ss_cold with the weight of the weights bench. They are now 1.5 um apart and give
+1.0 fF. The L and ret buses run 1.2 um apart and give, with the interleaved mirror row, 4.7 fF.
+
+### Current density on the I2 path
+
+I2 runs from VDD through M2, n2, M2C and X to the pad. It is about 3 mA at tt and about 4 mA at
+ff_hot, where the whole supply current is 6.2 mA (supply bench, extracted core). The kit's process
+specification, which states the metals' current limits, was not read here, because this
+machine has no tool that reads its PDF. The I2 path is drawn for about 1 mA per um of width on
+the buses: the n2 bus is 3 um wide, X leaves the core on a 4 um Metal2 plate, the tail buses t
+and ts are 1 um wide, and VDD runs on Metal1 and Metal2 over the well tie. The finger straps
+carry 0.3 to 0.5 mA each on 0.29 um of Metal1.
 
 ## Bias-set core
 
