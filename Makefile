@@ -57,7 +57,7 @@ SWEEP_CORES := 3
 SIM := signoff sim $(SWEEP_CONFIG)
 KEEP = || [ $$? -eq 1 ] || { cat $$log; exit 1; }
 
-.PHONY: crossings headroom mismatch_cold budget
+.PHONY: crossings headroom mismatch_cold budget prelayout
 crossings: netlists
 	rm -rf build/sweeps/crossings
 	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -90,3 +90,13 @@ mismatch_cold: netlists
 budget: netlists layout
 	signoff extract signoff/odenic_core.toml
 	python3 sweeps/budget.py build/extracted/odenic_core.spice
+
+# The extracted core with the kit model's pre-layout gate fringe put back, as a bound.
+prelayout: netlists layout
+	signoff extract signoff/odenic_core.toml
+	sed 's/ pre_layout=0//' build/extracted/odenic_core.spice > build/extracted/odenic_core_prelayout.spice
+	rm -rf build/sweeps/prelayout build/sweeps/prelayout.log
+	@mkdir -p build/sweeps; log=build/sweeps/prelayout.log; \
+	command="signoff sim sweeps/prelayout.toml zin --corner tt,ss_cold,ff_hot -j $(SWEEP_CORES) --out build/sweeps/prelayout"; \
+	echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP)
+	grep -v '^zin .* sample' build/sweeps/prelayout.log

@@ -155,17 +155,17 @@ C {lab_pin.sym} 1400 670 0 0 {name=l43 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1400 730 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C1
 model=cap_cmim
-w=3.1u
-l=3.1u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
-T {trim capacitor, one of four units beside l, 14 fF each, sets l near -45 nh at tt on the extracted core} 1440 640 0 0 0.2 0.2 {}
+T {trim capacitor, one of four minimum units beside l, about 2 ff each, so that a later array can trim c} 1440 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 670 0 0 {name=l45 sig_type=std_logic lab=L}
 C {lab_pin.sym} 1800 730 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C2
 model=cap_cmim
-w=3.1u
-l=3.1u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
 T {second unit} 1840 640 0 0 0.2 0.2 {}
@@ -173,8 +173,8 @@ C {lab_pin.sym} 200 920 0 0 {name=l47 sig_type=std_logic lab=L}
 C {lab_pin.sym} 200 980 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 950 0 0 {name=C3
 model=cap_cmim
-w=3.1u
-l=3.1u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
 T {third unit} 240 890 0 0 0.2 0.2 {}
@@ -182,8 +182,8 @@ C {lab_pin.sym} 600 920 0 0 {name=l49 sig_type=std_logic lab=L}
 C {lab_pin.sym} 600 980 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 950 0 0 {name=C4
 model=cap_cmim
-w=3.1u
-l=3.1u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
 T {fourth unit} 640 890 0 0 0.2 0.2 {}

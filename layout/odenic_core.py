@@ -276,12 +276,12 @@ pin("Metal2", "EN_H", 60.0, TRACK_Y["en"] - 0.25, 61.0, TRACK_Y["en"] + 0.25)
 C_X, C_Y = 41.6, 13.9
 for i in range(2):
     for j in range(2):
-        device("cmim", C_X + 4.0 * i, C_Y + 4.0 * j, w="3.1u", l="3.1u")
-box("Metal5", C_X - 0.6, C_Y - 0.6, C_X + 7.7, C_Y + 7.7)
+        device("cmim", C_X + 2.0 * i, C_Y + 2.0 * j, w="1.15u", l="1.15u")
+box("Metal5", C_X - 0.6, C_Y - 0.6, C_X + 3.75, C_Y + 3.75)
 top_plate_stack(C_X + 1.0, 12.3)
-box("TopMetal1", C_X + 0.18, 11.48, C_X + 6.92, C_Y + 6.92)
-box("Metal5", C_X + 7.0, VSS_LOW, C_X + 7.7, C_Y)
-stack(C_X + 7.35, (VSS_LOW + VSS_HIGH) / 2, "Metal1", "Metal5", 0.7, 0.8)
+box("TopMetal1", C_X - 0.1, 11.48, C_X + 3.25, C_Y + 3.25)
+box("Metal5", C_X + 3.05, VSS_LOW, C_X + 3.75, C_Y)
+stack(C_X + 3.4, (VSS_LOW + VSS_HIGH) / 2, "Metal1", "Metal5", 0.7, 0.8)
 
 # tail decoupling, two units
 CT_Y = -70.0

@@ -7,17 +7,29 @@ the pad, which the bias-set core below replaced.
 
 ## Drawn core
 
-### The schematic overstated the inductance
+### The extraction leaves out the gate's fringe
 
-On the extracted core the zin bench gave -36.9 nH at tt, -45.0 nH at ss_cold and -33.2 nH at
-ff_hot, against -52.5, -63.5 and -47.8 nH on the schematic with its estimated wire loads. The
-extracted devices carry pre_layout=0, which takes the kit model's own estimate of the gate's
-fringe capacitance (cfrw) and part of its overlap length out, because the extraction gives the
-metal around the gate. That estimate had been worth about 18 nH at ss_cold. A scratch run of the
-extracted netlist without its capacitors gave -39.8 nH at ss_cold, and with them -45.0 nH, so the
-drawn wiring itself adds -5.2 nH there. Re(Zin) moved by less than 4 ohm. The trim capacitor C went
-from one 2 x 2 um cmim to four 3.1 x 3.1 um units beside L, which brings L back to -45.7 nH at tt,
--56.9 nH at ss_cold and -40.0 nH at ff_hot on the extracted core (zin bench).
+On the first extracted core the zin bench gave -36.9 nH at tt, -45.0 nH at ss_cold and -33.2 nH
+at ff_hot, against -52.5, -63.5 and -47.8 nH on the schematic with its estimated wire loads.
+Re(Zin) moved by less than 4 ohm. The extracted devices carry pre_layout=0, which takes the kit
+model's estimate of the capacitance between a gate and its own diffusion and contacts out,
+because an extraction is expected to give it. Magic's extraction rules for this kit give the
+fringe from a gate's edge to the first metal above it (about 3 fF on M2 by hand), and nothing
+between a gate and its own diffusion or contacts. A .ac run of one sg13_hv_pmos of 70/0.45 um
+near M2's bias (tt) gives a gate capacitance of 85.8 fF with pre_layout=0 and 127.3 fF with
+pre_layout=1. At ss_cold the extracted netlist without its capacitors gave -39.8 nH, with
+pre_layout=1 -59.8 nH, and with its capacitors -45.0 nH, so the drawn wiring itself adds
+-5.2 nH there.
+
+A first fix raised the trim capacitor to four units of 3.1 um (58 fF). The sign-off netlist
+then gave -45.7 nH at tt, but the same netlist with pre_layout=1 gave -61.0 nH at tt and
+-75.1 nH at ss_cold. That would have centred L on the part of the gate's capacitance that the
+extraction leaves out, so C went back to its designed size, now as four units of 1.15 um
+(about 8 fF) beside L. The sign-off netlist gives -37.4, -45.6 and -33.6 nH at tt, ss_cold
+and ff_hot, and `make prelayout`, the extracted core with pre_layout=1, gives -52.7, -63.7 and
+-47.7 nH, with its 20 mismatch samples at ss_cold from -73.7 to -57.8 nH. Both meet every
+locked row of L at the three corners, and the specification's -45 nH at tt lies between them.
+The pending row gate_fringe keeps the question open.
 
 ### First layout faults
 
