@@ -30,7 +30,7 @@ def main(run_folder, output):
     resistance_axis.set_xticks([20, 50, 100, 200, 300])
     resistance_axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     resistance_axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    inductance_axis.set_title("zin bench, schematic netlist")
+    inductance_axis.set_title("zin bench, core extracted, other cells schematic")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,11 +1,13 @@
 # odenic
 
-odenic is a negative-inductance IP for IHP SG13G2. It presents about -53 nH in series with
-about -170 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, schematic). One cell sits under each patch of a
-reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
+odenic is a negative-inductance IP for IHP SG13G2. It presents about -37 nH in series with
+about -168 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, core extracted). The
+extraction leaves out the kit model's fringe between a gate and its own contacts, and with that
+fringe put back the same netlist gives -53 nH (`make prelayout`). One cell sits under each patch
+of a reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
 widens the tile's bandwidth. The tile is duty-cycled with the radio, so the cell powers down
-to nanoamperes and wakes in about 50 to 130 ns without ringing (wake bench, three corners,
-schematic).
+to nanoamperes and wakes in about 60 to 140 ns without ringing (wake bench, three corners,
+core extracted).
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
@@ -23,53 +25,67 @@ the terms that the capacitance at the input node, the pad and the loop's excess 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/odenic.toml` on the schematic netlists
-(xschem leaf cells with junction areas and estimated wire loads, no layout yet), at the three
-locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), with the pad
-and REF at 1.3 V. Mismatch rows use fixed seeds. The last line of that run is SIGNOFF OPEN: the
-rows in `signoff/pending` are not met or not built yet.
+Every figure below comes from `signoff run signoff/odenic.toml` in one CI run on a clean clone,
+at the three locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C),
+with the pad and REF at 1.3 V. The core is simulated from its extracted layout (Magic,
+capacitance only), and the bias, input and power-down cells from their xschem schematics with
+junction areas and estimated wire loads. Mismatch rows use fixed seeds. The last line of that
+run is SIGNOFF OPEN: the rows in `signoff/pending` are not met or not built yet.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| inductance at 100 MHz | zin | -75 to -25 nH | -52.5 | -63.5 | -47.8 | met, schematic |
-| inductance, 20 mismatch samples | zin | -75 to -25 nH | -58.0 to -49.9 | -74.1 to -58.8 | -51.5 to -46.3 | met, schematic |
-| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.874 | 0.882 | 0.867 | met, schematic |
-| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -172.1 | -197.3 | -160.3 | met, schematic |
-| step settling to 1% | step | 200 ns | 1.60 | 1.49 | 1.60 | met, schematic |
-| oscillation after the step | step | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, schematic |
-| pad settling after wake-up | wake | 200 ns | 73.9 | 133.0 | 102.3 | met, schematic |
-| oscillation after wake-up | wake | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, schematic |
-| supply current within 2% after EN | wake | 250 ns | 49.0 | 105.0 | 80.3 | met, schematic |
-| power-on, 1 us ramp | por_1us | 2 us | 0.11 | 0.03 | 0.18 | met, schematic |
-| power-on, 100 us ramp | por_100us | 2 us | 5.82 | 0 | 13.34 | missed at tt and ff_hot, pending |
-| active power at 3.3 V, 27 C | wake | 15 mW | 14.36 | | | met, schematic |
-| power-down current at ff_hot | wake | 1 uA | | | 0.006 | met, schematic |
+| inductance at 100 MHz | zin | -75 to -25 nH | -37.4 | -45.6 | -33.6 | met, core extracted |
+| inductance, 20 mismatch samples | zin | -75 to -25 nH | -41.0 to -35.4 | -52.8 to -42.7 | -35.8 to -32.2 | met, core extracted |
+| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.915 | 0.921 | 0.916 | met, core extracted |
+| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -168.4 | -192.2 | -157.2 | met, core extracted |
+| step settling to 1% | step | 200 ns | 1.21 | 1.17 | 1.20 | met, core extracted |
+| oscillation after the step | step | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, core extracted |
+| pad settling after wake-up | wake | 200 ns | 87.9 | 135.8 | 97.9 | met, core extracted |
+| oscillation after wake-up | wake | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, core extracted |
+| supply current within 2% after EN | wake | 250 ns | 63.2 | 107.8 | 75.9 | met, core extracted |
+| power-on, 1 us ramp | por_1us | 2 us | 0.11 | 0.03 | 0.18 | met, core extracted |
+| power-on, 100 us ramp | por_100us | 2 us | 5.83 | 0 | 13.36 | missed at tt and ff_hot, pending |
+| active power at 3.3 V, 27 C | wake | 15 mW | 14.42 | | | met, core extracted |
+| power-down current at ff_hot | wake | 1 uA | | | 0.005 | met, core extracted |
 | model against transistors | model | 15% | | | | not built, pending |
-| noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 8.68 | | | missed, stretch |
-| mismatch sigma of L (stretch) | zin | 5% | 4.2% | | | met, stretch |
+| noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 8.43 | | | missed, stretch |
+| mismatch sigma of L (stretch) | zin | 5% | 4.1% | | | met, stretch |
 
 The project adds rows of its own, in the same run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -63.9 | ss_cold, 1.43 V | met, schematic |
-| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -156.8 | ff_hot, 1.17 V | met, schematic |
-| step, wake and pad settling at 1.17 V and 1.43 V | 200, 250, 200 ns | 1.72, 105.2, 133.0 | ss_cold and ff_hot | met, schematic |
-| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -45.0 | ss_cold | met, schematic |
-| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -71.2 | ff_hot, 1.43 V | met, schematic |
-| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | 15 mW | 14.70 | tt, 1.43 V | met, schematic |
-| L and Re with REF 20 mV off the pad | as above | -65.4 nH, -157.7 ohm | ss_cold, ff_hot | met, schematic |
-| supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.63% | ff_hot, 1.43 V | missed, pending |
+| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -31.5 | ff_hot, 1.17 V | met, core extracted |
+| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -154.2 | ff_hot, 1.17 V | met, core extracted |
+| step, wake and pad settling at 1.17 V and 1.43 V | 200, 250, 200 ns | 1.20, 108.8, 135.6 | ss_cold | met, core extracted |
+| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -31.6 | ss_cold, 1.17 V | met, core extracted |
+| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -50.9 | ff_hot, 1.43 V | met, core extracted |
+| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | 15 mW | 14.77 | tt, 1.43 V | met, core extracted |
+| L and Re with REF 20 mV off the pad | as above | -32.9 nH, -154.8 ohm | ff_hot | met, core extracted |
+| supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.67% | ff_hot, 1.43 V | missed, pending |
 
-Outside the sign-off, on the schematic netlists, `make crossings` runs slow transistors with low-corner passives and fast
-transistors with high-corner passives at -40 and 85 C, 3.0 and 3.6 V and the three pad levels.
-Two crossings miss a limit and are pending: slow with low passives at 85 C and 3.0 V gives
--90.7 nH with the pad at 1.43 V, and fast with high passives at -40 C gives Re(Zin) -146 ohm at
-3.0 V and -102 ohm at 3.6 V. `make headroom` shows the thin-oxide tail with 45 to 61 mV of
-saturation margin at the pad's low end, under the 100 mV target (pending). Both tables are in
-doc/results.md.
+The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
+in the same CI run: the kit's DRC deck finds no error, LVS matches, and its locked row, L at
+100 MHz on the core alone, reads -37.4, -45.6 and -33.6 nH at tt, ss_cold and ff_hot (-75 to
+-25 nH). Its layout fault is caught.
 
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, schematic netlist](doc/zin.png)
+The extraction gives the devices pre_layout=0, which takes the kit model's fringe between a gate
+and its own diffusion and contacts out, and Magic's extraction gives none back. `make
+prelayout` runs the zin bench on the same extracted netlist with that fringe put back: -52.7,
+-63.7 and -47.7 nH at tt, ss_cold and ff_hot, with the 20 mismatch samples at ss_cold from
+-73.7 to -57.8 nH. Both netlists meet every locked row of L, and the truth is taken to lie between
+them (design notes, pending row gate_fringe).
+
+Outside the sign-off, with the core extracted, `make crossings` runs slow transistors with
+low-corner passives and fast transistors with high-corner passives at -40 and 85 C, 3.0 and
+3.6 V and the three pad levels. Two crossings miss a limit and are pending. Fast with high
+passives at -40 C gives Re(Zin) -141.5 to -143.8 ohm at 3.0 V and -99 ohm at 3.6 V, where L is also -20.4 nH
+and L(300)/L(50) 1.32. Slow with low passives at 85 C and 3.0 V meets the limit on the sign-off
+netlist (-65.6 nH with the pad at 1.43 V) but gives -91.3 nH with the gate fringe put back.
+`make headroom` shows the thin-oxide tail with 49 to 65 mV of saturation margin at the pad's low
+end, under the 100 mV target (pending). The tables are in doc/results.md.
+
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted](doc/zin.png)
 
 ## Design
 
@@ -77,7 +93,7 @@ The pad's dc level reaches the core only as common mode. The input device is a s
 pair of sg13_hv_nmos devices: M1 on the input node X and M1R on REFF, a filtered copy of the
 tile's pad rail REF. The two halves share one thin-oxide tail MT, fed from the beta multiplier,
 through the two halves of R2, so the tail and not the pad sets their currents. The pad's
-tolerance moves L by about 6% at tt (zin bench, schematic). A dc-coupled negative resistance keeps its dc conductance,
+tolerance moves L by about 6% at tt (zin bench, core extracted). A dc-coupled negative resistance keeps its dc conductance,
 so a filter or slow loop that removed the pad's level would also remove that conductance, and
 either the step settling or L(300)/L(50) would fail (design plan, first section).
 
@@ -85,10 +101,10 @@ M1's drain drives the load node L. M1R's drain returns to ret, the node that RL 
 MD share, so MD carries the whole tail current and ret stays quiet. The output device M2 is an
 sg13_hv_pmos from VDD whose drain feeds X through the cascode M2C. Its current follows the
 tail through VSG2 = VSG(MD) + I1 RL, so K tracks the rppd sheet resistance squared, as the
-constant-gm bias intends: L is -47.8 nH at ff_hot, -52.5 nH at tt and -63.5 nH at ss_cold
-(zin bench, schematic).
-The load of the inverter is Cgs2, a small cap_cmim trim capacitor and RL, an rppd. R2, RL and
-the bias resistor Rb are all rppd.
+constant-gm bias intends: L is -33.6 nH at ff_hot, -37.4 nH at tt and -45.6 nH at ss_cold
+(zin bench, core extracted).
+The load of the inverter is Cgs2, a trim capacitor of four minimum cap_cmim units and RL, an
+rppd. R2, RL and the bias resistor Rb are all rppd.
 
 The bias is a beta multiplier with an rppd Rb, degenerated pMOS mirrors for matching, and a
 start-up branch whose kick device turns off once the loop runs. VBT is a thin-oxide diode at
@@ -98,6 +114,38 @@ core device has a well of its own.
 
 In power-down the tail switch MEN opens the pair's current path, L, ret and n2 go to VDD, VBT
 goes to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
+
+## Layout
+
+![The drawn core, odenic_core, 14,211 um2 (KLayout view of build/gds/odenic_core.gds)](doc/odenic_core.png)
+
+The core is drawn by `layout/odenic_core.py`, one KLayout script that places the kit's PCells one
+at a time and draws its own straps, buses and ties. The pMOS row (M2C, the interleaved M2 and MD,
+and the pull-ups) sits in one VDD well above the input pair, the resistors lie to the right, the
+tail MT and the enable switch MEN follow, and the two VBT decoupling units CT fill the lower
+half.
+
+| device | drawn as | matching |
+|---|---|---|
+| M1, M1R | eight units of two 7.5 um fingers | common centroid, ABBABAAB in one row |
+| M2, MD | one diffusion of 32 fingers of 5 um, in pairs | interleaved, BABABABBABABABAB, so that I2/I1 holds |
+| C | four cap_cmim units of 1.15 um beside L | unit cells for a later trim |
+| R2A, R2B, RL | rppd side by side | one dummy at each end, tied to VSS |
+| CT | two cap_cmim units of 60 um | one cmim stops at 8 pF |
+
+X and L leave the pair on opposite sides, X below on Metal2 and L above, and outside the
+devices no X or L wire runs beside n2. The I2 path is drawn for about 1 mA per um of width (design notes). Every pMOS sits in
+the VDD well, so the core has no well of its own and no well capacitance is estimated.
+
+| check | result |
+|---|---|
+| area | 14,211 um2 |
+| the kit's KLayout DRC deck | no error |
+| LVS (Magic and netgen, through signoff) | match |
+| LU.b, N+ outside a well within 20 um of a substrate tie (`make rules`) | worst 14.0 um |
+| wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation, smallest 0.300 um beside a wide Metal2 line (0.24 um limit) |
+| extracted wiring capacitance | 284.4 fF in all |
+| layout fault mirror_pattern (one MD unit drawn as M2) | caught by LVS |
 
 ## Ports
 
@@ -121,41 +169,47 @@ the port and REF this way. REF and the pad's dc level may differ by the bias tee
 The negative resistance sits across the pad's own capacitance, so the pad is stable only
 while the impedance that drives it stays below |Re Zin| (about 160 ohm) at every frequency,
 dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
-meets this, and the step bench shows the pad settling in under 2 ns there (three corners, schematic). The 504-ohm load
+meets this, and the step bench shows the pad settling in under 2 ns there (three corners, core extracted). The 504-ohm load
 alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
 here. The tile must therefore hold the pad through a source well below 160 ohm at every
 frequency.
 
 ## Use
 
-A fresh machine needs the kit under `$PDK_ROOT`, ngspice, xschem and `signoff` on the path.
+A fresh machine needs the kit under `$PDK_ROOT`, ngspice, xschem, KLayout, Magic, netgen and
+`signoff` on the path.
 The first command sets up the Python packages and runs the main job, the zin bench at tt,
 which writes `zin.s1p` and prints the inductance and resistance. The second runs the tests.
 
     python3 -m pip install -r requirements.txt && make zin
     make test
 
-`.ci/run` installs what it uses, builds the netlists, runs `make test` and then
-`signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what it uses, builds the netlists and the core's GDS, runs `make rules` and
+`make test`, and then `signoff run` on every configuration in `signoff/`.
 
 | target | what it does |
 |---|---|
 | `make netlists` | netlists the xschem leaf cells into build/netlist |
 | `make zin` | the zin bench at tt through `signoff sim` |
-| `make test` | the tests of the S11-to-Zin measurement |
+| `make layout` | the core's GDS into build/gds, from layout/odenic_core.py |
+| `make rules` | LU.b and the wide-line spacing rules on every drawn cell, by layout/rules.py |
+| `make test` | the tests of the S11-to-Zin measurement and of the rule script |
 | `make supply` | the whole supply current from 3.0 to 3.6 V at ff_hot (.dc) |
 | `make weights` | the inductance added per picofarad at each core node, at every corner |
 | `make crossings` | zin, wake and por_1us at the eight crossings of passive and transistor corners |
 | `make headroom` | the saturation margin of every device that must be saturated, over the worst-case set |
 | `make mismatch_cold` | the 20 mismatch samples of zin at ss_cold with the pad at 1.17 V |
-| `make plots` | doc/zin.png from the zin runs of the last sign-off |
+| `make budget` | the extracted capacitance of each core net beside its wiring budget |
+| `make prelayout` | zin at the three corners on the extracted core with the kit's pre-layout gate fringe |
+| `make plots` | doc/zin.png from the zin runs of the last sign-off, and doc/odenic_core.png |
 
 ## Sign-off
 
 The project needs `signoff`, the tested sign-off command of these machines. Only a last line
-of SIGNOFF PASS is signed off. The configuration is `signoff/odenic.toml`, which includes the
-locked limits `signoff/odenic.limits.toml`. The locked `signoff/odenic_core.limits.toml` belongs
-to the drawn core's configuration, which comes with the layout. Items not met or not built yet
+of SIGNOFF PASS is signed off. The configuration of the whole circuit is `signoff/odenic.toml`,
+which includes the locked limits `signoff/odenic.limits.toml` and simulates the core from its
+extraction. The drawn core's configuration is `signoff/odenic_core.toml`, which includes the
+locked `signoff/odenic_core.limits.toml` and judges DRC, LVS and L on the core alone. Items not met or not built yet
 are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Files
@@ -164,10 +218,12 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 |---|---|
 | cells/*.sch | the four leaf cells (xschem) |
 | cells/odenic.spice | the top cell |
+| layout/odenic_core.py | the core's layout script |
+| layout/rules.py | LU.b and the wide-line spacing rules, measured on a GDS |
 | benches/*.sp | the testbenches |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
-| sweeps/ | the scratch configuration of the crossing corners and the scripts that tabulate the sweeps |
-| tests/ | tests of the measurement, with their cases and the planted fault |
+| sweeps/ | the scratch configurations of the crossing corners and of the pre-layout bound, and the scripts that tabulate the sweeps |
+| tests/ | tests of the measurement and of the rule script, with their cases (GDS cases written by tests/cases/make_layout_cases.py) and the planted faults |
 | doc/design_plan.md | the plan of the bias-set core |
 | doc/design_review.rst | the reviews of the plan and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |

@@ -73,8 +73,9 @@ the reference gate is a quiet dc input, REF, tied at the tile to the rail that h
 With the tail sinks' gate line VBT fed from a 12 um thin-oxide diode at 80 uA, the zin bench
 gave L(300)/L(50) of 1.23 to 1.64, because the sinks' gate-drain capacitance carried the tail
 node's swing onto VBT and the tail current followed the pad at RF. A scratch run with a 60 pF
-capacitor on VBT gave 0.94. CT, a cmim of 85 x 85 um on VBT inside the core, brings the ratio to
-0.87 to 0.88 at the three corners.
+capacitor on VBT gave 0.94. CT, a cmim of 85 x 85 um on VBT inside the core, brought the ratio
+to 0.87 to 0.88 at the three corners on the schematic. It is drawn as two units of 60 x 60 um,
+because one cmim stops at 8 pF.
 
 ### Thin-oxide leakage and a thin-oxide device across the supply
 

@@ -39,11 +39,11 @@ bias tee's drop and I2 Rs (28 mV at tt with Rs = 10 ohm). The nominal level is 1
 | R2A, R2B | rppd halves between the sources, tail at their middle t | 8/0.5 um each, 25 ohm |
 | MT | sg13_lv_nmos tail, one for both halves | 240/0.9 um, ng 24 |
 | MEN | sg13_hv_nmos switch under the tail | 160/0.45 um |
-| CT | cmim on the tail gate line VBT | 85 x 85 um |
+| CT | cmim on the tail gate line VBT | two units of 60 x 60 um (drawn), 85 x 85 um in the plan |
 | MD | sg13_hv_pmos diode at the return node ret, carries I1 + I1R | 90/0.45 um |
 | RL | rppd from ret to L | 4/10 um, about 670 ohm |
 | M2, M2C | sg13_hv_pmos output device and cascode, both in the VDD well | 70/0.45 and 120/0.45 um |
-| C | cmim trim at L | 2 x 2 um |
+| C | cmim trim at L | four units of 1.15 x 1.15 um (drawn), 2 x 2 um in the plan |
 
 M1's drain goes to L directly and M1R's to ret, with no nMOS cascode, so that the tail keeps
 its headroom. The bias cell is a beta multiplier with an rppd Rb. It feeds the tail's

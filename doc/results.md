@@ -1,8 +1,63 @@
 # Results outside the sign-off rows
 
-These runs were made with `signoff sim` on the schematic netlists of the bias-set core, with
-the pad and REF at 1.3 V (1.17 to 1.43 V) unless a section says otherwise. The rows of the
-specification and the project's own rows are in the README.
+These runs were made with `signoff sim`, with the core simulated from its extracted layout
+(Magic, capacitance only) and the bias, input and power-down cells from their schematics with
+estimated wire loads, and with the pad and REF at 1.3 V (1.17 to 1.43 V), unless a section says
+otherwise. The rows of the specification and the project's own rows are in the README.
+
+## Wiring budget of the drawn core
+
+Before the core was drawn, the weights bench ran at ss_cold with the pad at 1.17 V, the worst
+locked case, and at ss MOS with bcs passives, 85 C and 3.0 V, the worst crossing, with probes to
+ground and between nodes. The budget below was set from the ss_cold weights of that run, on the
+schematic with its estimated wire loads, at -4.33 nH in all. The schematic's estimated loads
+had carried -3.05 nH there, with nothing between nodes. A net alone is its capacitance to ground, VDD and the
+bias and enable lines. `make budget` extracts the core and puts each figure beside its budget.
+
+| net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |  |
+|---|---|---|---|---|---|---|
+| L | -208.8 | 10.0 | -2.09 | 11.76 | -2.46 | over |
+| X | -42.6 | 15.0 | -0.64 | 13.50 | -0.58 | within |
+| n2 | -35.3 | 10.0 | -0.35 | 24.98 | -0.88 | over |
+| ret | -2.9 | none |  | 18.45 | -0.05 |  |
+| s1 | 38.6 | none |  | 4.63 | +0.18 | helps L |
+| s1r | 26.1 | none |  | 5.48 | +0.14 | helps L |
+| t | 31.6 | none |  | 14.59 | +0.46 | helps L |
+| X-L | -463.2 | 0.5 | -0.23 | 1.28 | -0.59 | over |
+| L-n2 | -433.3 | 0.5 | -0.22 | 1.99 | -0.86 | over |
+| L-ret | -140.9 | 1.0 | -0.14 | 4.72 | -0.67 | over |
+| L-s1 | -99.6 | 1.0 | -0.10 | 3.55 | -0.35 | over |
+| X-s1 | -84.1 | 2.0 | -0.17 | 1.31 | -0.11 | within |
+| X-ret | -93.3 | 1.0 | -0.09 | 0.09 | -0.01 | within |
+| n2-ret | -79.8 | 1.0 | -0.08 | 0.42 | -0.03 | within |
+| L-VBP | -165.5 | 0.5 | -0.08 | 0.00 | -0.00 | within |
+| X-REFF | -141.4 | 1.0 | -0.14 | 1.00 | -0.14 | within |
+| sum |  |  | -4.33 |  | -5.95 |  |
+
+Six terms are over. L to n2, X to L and L to s1 are mostly the first metal of the pair and of M2
+beside their own gates and across the other terminal's fingers. n2 carries a 3 um bus for the
+current density of I2. L to ret comes from the interleaved M2 and MD and from the L and ret
+buses, which run 1.2 um apart along the pair. The sum is -5.95 nH against -4.33 nH. The
+extraction also takes the kit model's own gate fringe out (next section), which moves L by
+about +18 nH at ss_cold, far more than the wiring adds, so every locked row of L holds with room
+on the sign-off netlist.
+
+## The extracted core with the pre-layout gate fringe
+
+The extracted netlist gives its devices pre_layout=0, which removes the kit model's estimate of
+the capacitance between a gate and its own diffusion and contacts. Magic's extraction for this
+kit gives none of it back. `make prelayout` puts pre_layout=1 back into the same extracted
+netlist and runs the zin bench with its mismatch samples at the three corners
+(`sweeps/prelayout.toml`), as a bound on L.
+
+| corner | L (nH) | L(300)/L(50) | Re(Zin) (ohm) | L, 20 mismatch samples (nH) | sign-off L (nH) |
+|---|---|---|---|---|---|
+| tt | -52.7 | 0.896 | -167.8 | -57.8 to -49.7 | -37.4 |
+| ss_cold | -63.7 | 0.900 | -191.0 | -73.7 to -57.8 | -45.6 |
+| ff_hot | -47.7 | 0.894 | -156.8 | -50.8 to -45.8 | -33.6 |
+
+Both netlists meet every locked row of L at the three corners. Re(Zin) moves by about 1 ohm,
+because the fringe sits mostly on L and so moves the inductance only.
 
 ## Whole supply current against VDD
 
@@ -12,9 +67,9 @@ less. Both are missed, and the own row supply_flat is pending.
 
 | pad (V) | 3.07 V (mA) | 3.6 V (mA) | largest deviation |
 |---|---|---|---|
-| 1.17 | 5.628 | 6.192 | 9.10% |
-| 1.3 | 5.751 | 6.341 | 9.30% |
-| 1.43 | 5.827 | 6.447 | 9.63% |
+| 1.17 | 5.653 | 6.221 | 9.13% |
+| 1.3 | 5.775 | 6.369 | 9.34% |
+| 1.43 | 5.850 | 6.476 | 9.67% |
 
 The tail and I2 follow the beta multiplier's current, which rises with VDD through
 channel-length modulation, and I2 takes it about twice through VSG2 = VSG(MD) + I1 RL. The
@@ -22,177 +77,184 @@ design notes list the three attempts.
 
 ## Inductance per picofarad at each node
 
-`make weights` adds 10 fF at one node at a time and reports the change of the inductance at
-100 MHz, in nH per pF. The weight at L is the effective K, and the weights at X and the pad are
-about R_X^2 and (R_X - Rs)^2. The weight at n2 is the lag of M2's cascode. The weights at the
-pair's sources and the tail node t are positive, because capacitance there lowers the
-degeneration at RF. The return node ret is quiet, because MD carries the sum of both pair
-halves, and its weight is small.
+`make weights` adds 10 fF at one node or between two nodes at a time and reports the change of
+the inductance at 100 MHz, in nH per pF. The weight at L is the effective K, and the weights at
+X and the pad are about R_X^2 and (R_X - Rs)^2. The weight at n2 is the lag of M2's cascode. The
+weights at the pair's sources and the tail node t are positive, because capacitance there
+lowers the degeneration at RF. The return node ret is quiet, because MD carries the sum of both
+pair halves, and its weight is small.
 
 | corner | L (nH) | L | X | pad | n2 | ret | s1 | s1r | t |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -52.5 | -163.5 | -32.0 | -28.5 | -25.1 | -1.9 | 33.6 | 22.8 | 27.6 |
-| ss_cold | -63.5 | -204.9 | -41.7 | -37.3 | -34.2 | -2.4 | 37.5 | 25.1 | 30.6 |
-| ff_hot | -47.8 | -139.0 | -27.8 | -24.8 | -20.5 | -1.7 | 32.0 | 22.3 | 26.6 |
+| tt | -37.4 | -159.2 | -31.3 | -27.8 | -23.2 | -1.8 | 32.5 | 22.0 | 26.7 |
+| ss_cold | -45.6 | -198.6 | -40.4 | -36.1 | -31.5 | -2.3 | 36.0 | 23.9 | 29.2 |
+| ff_hot | -33.6 | -135.5 | -27.2 | -24.3 | -19.1 | -1.6 | 31.2 | 21.7 | 25.9 |
 
-The cmim trim C (2 x 2 um, about 6 fF) adds about 1 nH at tt.
+| corner | X to L | L to n2 | L to ret | L to s1 | X to s1 | X to ret | n2 to ret | X to REFF | L to VBP |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -346.9 | -313.5 | -110.2 | -70.2 | -59.4 | -66.1 | -51.6 | -119.7 | -85.6 |
+| ss_cold | -438.4 | -401.1 | -136.6 | -95.2 | -78.5 | -85.6 | -69.2 | -133.0 | -142.3 |
+| ff_hot | -297.9 | -264.3 | -93.8 | -56.4 | -50.4 | -57.4 | -43.0 | -114.7 | -48.3 |
+
+The trim capacitor C (four units of 1.15 um, about 8 fF) adds about 1.3 nH at tt.
 
 ## Crossings of passives and transistors
 
 `make crossings` runs the zin, wake and por_1us benches through `signoff sim
-sweeps/crossings.toml BENCH --corner NAME --at vpad=1.17,1.3,1.43 --samples 0` on the
-schematic netlists, one run folder for each bench and corner. The configuration includes
-`signoff/odenic.toml` and adds eight corners of its own. It lies outside `signoff/`, so CI does
-not run it. Slow transistors run with bcs resistors, capacitors and bipolars, and fast
-transistors with wcs ones, each at -40 C (cold) and 85 C (hot), at 3.0 V and 3.6 V, with EN at
-1.08 V. A name such as ss_bcs_hot_3v0 gives the transistor corner, the passive corner, the
-temperature and the supply. Each of the 72 runs printed its figures.
+sweeps/crossings.toml BENCH --corner NAME --at vpad=1.17,1.3,1.43 --samples 0`, one run folder
+for each bench and corner. The configuration includes `signoff/odenic.toml`, so the core is
+extracted, and adds eight corners of its own. It lies outside `signoff/`, so CI does not run it.
+Slow transistors run with bcs resistors, capacitors and bipolars, and fast transistors with wcs
+ones, each at -40 C (cold) and 85 C (hot), at 3.0 V and 3.6 V, with EN at 1.08 V. A name such as
+ss_bcs_hot_3v0 gives the transistor corner, the passive corner, the temperature and the supply.
+Each of the 72 runs printed its figures.
 
 | corner | vpad (V) | l_100m_nh | re_100m_ohm | l_ratio_300_50 | wake_ns | settle_ns (wake) | p_active_mw | settle_us (por_1us) |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_cold_3v0 | 1.17 | -52.7 | -192.1 | 0.942 | 60.6 | 83.4 | 10.38 | 0.01 |
-| ss_bcs_cold_3v0 | 1.3 | -56.2 | -195.7 | 0.903 | 61.0 | 84.6 | 10.84 | 0.01 |
-| ss_bcs_cold_3v0 | 1.43 | -57.9 | -196.7 | 0.889 | 60.4 | 83.6 | 11.19 | 0.01 |
-| ss_bcs_cold_3v6 | 1.17 | -43.2 | -168.5 | 0.963 | 88.5 | 110.5 | 14.15 | 0.18 |
-| ss_bcs_cold_3v6 | 1.3 | -45.4 | -170.6 | 0.927 | 89.5 | 111.5 | 14.76 | 0.18 |
-| ss_bcs_cold_3v6 | 1.43 | -46.2 | -170.6 | 0.915 | 88.4 | 110.5 | 15.25 | 0.18 |
-| ss_bcs_hot_3v0 | 1.17 | -47.9 | -176.6 | 1.035 | 129.5 | 149.5 | 13.04 | 0.00 |
-| ss_bcs_hot_3v0 | 1.3 | -73.9 | -237.1 | 0.934 | 132.3 | 154.3 | 14.43 | 0.00 |
-| ss_bcs_hot_3v0 | 1.43 | -90.7 | -261.2 | 0.872 | 132.6 | 154.6 | 14.80 | 0.00 |
-| ss_bcs_hot_3v6 | 1.17 | -39.2 | -155.3 | 1.030 | 95.8 | 119.8 | 17.45 | 0.17 |
-| ss_bcs_hot_3v6 | 1.3 | -56.7 | -201.9 | 0.918 | 101.3 | 123.3 | 19.24 | 0.17 |
-| ss_bcs_hot_3v6 | 1.43 | -64.4 | -214.3 | 0.869 | 100.6 | 124.6 | 19.78 | 0.17 |
-| ff_wcs_cold_3v0 | 1.17 | -47.9 | -148.1 | 0.879 | 116.5 | 142.5 | 9.90 | 0.03 |
-| ff_wcs_cold_3v0 | 1.3 | -48.2 | -146.7 | 0.870 | 116.3 | 142.3 | 10.24 | 0.03 |
-| ff_wcs_cold_3v0 | 1.43 | -48.8 | -146.0 | 0.862 | 116.9 | 142.9 | 10.51 | 0.03 |
-| ff_wcs_cold_3v6 | 1.17 | -29.8 | -102.4 | 1.244 | 81.5 | 97.3 | 20.04 | 0.17 |
-| ff_wcs_cold_3v6 | 1.3 | -30.4 | -102.2 | 1.226 | 81.9 | 96.0 | 20.76 | 0.17 |
-| ff_wcs_cold_3v6 | 1.43 | -31.1 | -102.1 | 1.210 | 82.2 | 96.4 | 21.33 | 0.17 |
-| ff_wcs_hot_3v0 | 1.17 | -60.5 | -174.4 | 0.843 | 114.2 | 142.2 | 13.47 | 0.02 |
-| ff_wcs_hot_3v0 | 1.3 | -63.5 | -176.9 | 0.826 | 113.7 | 141.7 | 13.77 | 0.02 |
-| ff_wcs_hot_3v0 | 1.43 | -67.1 | -180.2 | 0.809 | 114.4 | 140.4 | 13.98 | 0.02 |
-| ff_wcs_hot_3v6 | 1.17 | -49.3 | -153.5 | 0.865 | 79.6 | 105.6 | 17.98 | 0.19 |
-| ff_wcs_hot_3v6 | 1.3 | -50.4 | -153.7 | 0.853 | 78.2 | 104.2 | 18.42 | 0.19 |
-| ff_wcs_hot_3v6 | 1.43 | -51.4 | -153.8 | 0.845 | 78.6 | 104.6 | 18.75 | 0.19 |
+| ss_bcs_cold_3v0 | 1.17 | -37.6 | -187.8 | 1.007 | 56.4 | 64.2 | 10.44 | 0.01 |
+| ss_bcs_cold_3v0 | 1.3 | -39.9 | -190.4 | 0.962 | 56.7 | 64.5 | 10.89 | 0.01 |
+| ss_bcs_cold_3v0 | 1.43 | -41.1 | -191.1 | 0.946 | 56.5 | 64.3 | 11.24 | 0.01 |
+| ss_bcs_cold_3v6 | 1.17 | -30.5 | -164.7 | 1.033 | 91.8 | 111.8 | 14.24 | 0.18 |
+| ss_bcs_cold_3v6 | 1.3 | -32.0 | -166.0 | 0.989 | 92.2 | 112.2 | 14.84 | 0.18 |
+| ss_bcs_cold_3v6 | 1.43 | -32.6 | -165.8 | 0.976 | 91.7 | 113.7 | 15.32 | 0.18 |
+| ss_bcs_hot_3v0 | 1.17 | -35.2 | -176.1 | 1.118 | 127.3 | 149.3 | 13.14 | 0.00 |
+| ss_bcs_hot_3v0 | 1.3 | -53.5 | -234.9 | 1.001 | 132.5 | 152.5 | 14.48 | 0.00 |
+| ss_bcs_hot_3v0 | 1.43 | -65.6 | -257.6 | 0.931 | 132.4 | 152.4 | 14.85 | 0.00 |
+| ss_bcs_hot_3v6 | 1.17 | -28.5 | -154.8 | 1.120 | 94.5 | 116.5 | 17.58 | 0.17 |
+| ss_bcs_hot_3v6 | 1.3 | -40.7 | -199.5 | 0.983 | 98.6 | 120.6 | 19.31 | 0.17 |
+| ss_bcs_hot_3v6 | 1.43 | -46.2 | -210.7 | 0.923 | 98.0 | 122.0 | 19.84 | 0.17 |
+| ff_wcs_cold_3v0 | 1.17 | -33.7 | -143.8 | 0.913 | 118.7 | 144.7 | 9.95 | 0.03 |
+| ff_wcs_cold_3v0 | 1.3 | -34.0 | -142.3 | 0.903 | 118.5 | 144.5 | 10.29 | 0.03 |
+| ff_wcs_cold_3v0 | 1.43 | -34.5 | -141.5 | 0.894 | 118.9 | 144.9 | 10.56 | 0.03 |
+| ff_wcs_cold_3v6 | 1.17 | -20.4 | -99.8 | 1.319 | 84.2 | 99.7 | 20.34 | 0.17 |
+| ff_wcs_cold_3v6 | 1.3 | -20.9 | -99.6 | 1.295 | 83.9 | 99.7 | 21.06 | 0.17 |
+| ff_wcs_cold_3v6 | 1.43 | -21.5 | -99.4 | 1.274 | 84.3 | 100.2 | 21.62 | 0.17 |
+| ff_wcs_hot_3v0 | 1.17 | -43.1 | -171.5 | 0.873 | 110.3 | 138.3 | 13.52 | 0.02 |
+| ff_wcs_hot_3v0 | 1.3 | -45.4 | -173.7 | 0.855 | 110.2 | 138.2 | 13.82 | 0.02 |
+| ff_wcs_hot_3v0 | 1.43 | -48.2 | -176.8 | 0.839 | 109.7 | 137.7 | 14.03 | 0.02 |
+| ff_wcs_hot_3v6 | 1.17 | -34.8 | -150.9 | 0.894 | 85.6 | 111.6 | 18.06 | 0.19 |
+| ff_wcs_hot_3v6 | 1.3 | -35.7 | -151.0 | 0.881 | 85.5 | 111.5 | 18.50 | 0.19 |
+| ff_wcs_hot_3v6 | 1.43 | -36.5 | -150.9 | 0.871 | 85.7 | 111.8 | 18.83 | 0.19 |
 
-Two crossings miss a limit. ss_bcs_hot_3v0 gives -73.9 nH with the pad at 1.3 V and -90.7 nH at
-1.43 V, because M2C leaves saturation at the low supply. ff_wcs_cold gives Re(Zin) of -146 to
--148 ohm at 3.0 V and -102 ohm at 3.6 V, because the tail current is high there. Both are
-listed in signoff/pending. Every wake figure stays below 155 ns and every por_1us figure below
-0.2 us. The first cut gave -39.4 to -110.2 nH and -140.4 to -237.6 ohm over the same corners with
-the pad at 1.08 to 1.32 V.
+ff_wcs_cold misses limits. It gives Re(Zin) of -141.5 to -143.8 ohm at 3.0 V and -99 ohm at
+3.6 V, and at 3.6 V L of -20.4 to -21.5 nH and L(300)/L(50) up to 1.319, because the tail
+current is high there. ss_bcs_hot_3v0 gives -65.6 nH with the pad at 1.43 V, inside the limit on
+the sign-off netlist, but with the pre-layout gate fringe put back a run at that corner gives
+-75.7 nH at 1.3 V and -91.3 nH at 1.43 V, because M2C leaves saturation at the low supply. Both
+are listed in signoff/pending. With the fringe put back, ff_wcs_cold at 3.6 V gives -29.3 nH and
+a ratio of 1.300. Every wake figure stays below 155 ns and every por_1us figure below 0.2 us.
 
 ## Headroom
 
 `make headroom` runs `benches/headroom.sp`, one operating point of the whole circuit in the
-reference environment. For each device that must stay saturated it prints the magnitude of VDS
-less that of the saturation voltage, in mV, from the vds and vdss values of the PSP device
-inside the kit's MOS subcircuit. The runs cover tt, ss_cold, ff_hot and the eight crossing
-corners at 3.0 and 3.6 V and the pad at 1.17, 1.3 and 1.43 V. The supply of `--at` replaces the
-corner's own, so 33 of the 66 cases are distinct. The bias devices M3, M4, M5 and M1 of the beta
-multiplier, MPR and MD keep 450 mV or more in every case.
+reference environment, on the schematic netlists, because it reads the device operating points
+by their schematic names. The drawn wiring does not move a dc point. For each device that must
+stay saturated it prints the magnitude of VDS less that of the saturation voltage, in mV, from
+the vds and vdss values of the PSP device inside the kit's MOS subcircuit. The runs cover tt,
+ss_cold, ff_hot and the eight crossing corners at 3.0 and 3.6 V and the pad at 1.17, 1.3 and
+1.43 V. The supply of `--at` replaces the corner's own, so 33 of the 66 cases are distinct. The
+bias devices M3, M4, M5 and M1 of the beta multiplier, MPR and MD keep 450 mV or more in every
+case.
 
 | device | smallest margin (mV) | corner | vdd (V) | vpad (V) |
 |---|---|---|---|---|
-| core_m2c | -96.6 | ff_hot | 3.0 | 1.43 |
-| core_mt | -83.4 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| core_m2c | -97.0 | ff_hot | 3.0 | 1.43 |
+| core_mt | -81.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
 | bias_mnr | -10.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-| core_m2 | 33.5 | ff_hot | 3.0 | 1.43 |
-| core_m1 | 370.5 | ff_hot | 3.0 | 1.43 |
+| core_m2 | 35.8 | ff_hot | 3.0 | 1.43 |
+| core_m1 | 374.9 | ff_hot | 3.0 | 1.43 |
 | bias_m1 | 457.5 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
-| core_md | 693.9 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
+| core_md | 691.1 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
 | bias_m3 | 801.4 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
-| core_m1r | 948.0 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
+| core_m1r | 953.1 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
 | bias_mpr | 1006.3 | ff_wcs_cold_3v0 | 3.0 | 1.17 |
 | bias_m2 | 1056.7 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
 | bias_m4 | 1505.6 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
 | bias_m5 | 1779.1 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
 
-The locked corners, with the thin-oxide tail MT, the VBP sink MNR and the core devices:
-
 | corner | VDD (V) | pad (V) | M1 | M1R | MT | M2 | M2C | MD | bias MNR |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 | 1.17 | 880 | 1299 | 53 | 186 | 429 | 801 | 324 |
-| tt | 3.0 | 1.3 | 760 | 1181 | 150 | 160 | 310 | 806 | 324 |
-| tt | 3.0 | 1.43 | 645 | 1063 | 248 | 138 | 192 | 811 | 324 |
-| tt | 3.6 | 1.17 | 1386 | 1869 | 61 | 255 | 860 | 809 | 723 |
-| tt | 3.6 | 1.3 | 1262 | 1750 | 159 | 229 | 740 | 815 | 723 |
-| tt | 3.6 | 1.43 | 1145 | 1632 | 258 | 209 | 620 | 819 | 723 |
-| ss_cold | 3.0 | 1.17 | 1137 | 1389 | 52 | 239 | 722 | 879 | 579 |
-| ss_cold | 3.0 | 1.3 | 1016 | 1270 | 149 | 215 | 602 | 884 | 579 |
-| ss_cold | 3.0 | 1.43 | 900 | 1152 | 248 | 196 | 483 | 890 | 579 |
-| ss_cold | 3.6 | 1.17 | 1575 | 1939 | 51 | 334 | 1042 | 896 | 835 |
-| ss_cold | 3.6 | 1.3 | 1448 | 1819 | 149 | 304 | 921 | 901 | 835 |
-| ss_cold | 3.6 | 1.43 | 1327 | 1700 | 248 | 281 | 800 | 907 | 835 |
-| ff_hot | 3.0 | 1.17 | 600 | 1200 | 45 | 96 | 136 | 729 | 76 |
-| ff_hot | 3.0 | 1.3 | 481 | 1082 | 142 | 63 | 18 | 734 | 76 |
-| ff_hot | 3.0 | 1.43 | 371 | 966 | 239 | 33 | -97 | 739 | 76 |
-| ff_hot | 3.6 | 1.17 | 1085 | 1767 | 58 | 184 | 530 | 738 | 441 |
-| ff_hot | 3.6 | 1.3 | 961 | 1649 | 155 | 155 | 410 | 743 | 441 |
-| ff_hot | 3.6 | 1.43 | 845 | 1531 | 254 | 133 | 291 | 747 | 441 |
-| ss_bcs_cold_3v0 | 3.0 | 1.17 | 1018 | 1329 | 20 | 195 | 623 | 906 | 456 |
-| ss_bcs_cold_3v0 | 3.0 | 1.3 | 893 | 1209 | 118 | 166 | 502 | 912 | 456 |
-| ss_bcs_cold_3v0 | 3.0 | 1.43 | 774 | 1090 | 216 | 144 | 383 | 917 | 456 |
-| ss_bcs_cold_3v0 | 3.6 | 1.17 | 1527 | 1897 | 26 | 263 | 1056 | 915 | 854 |
-| ss_bcs_cold_3v0 | 3.6 | 1.3 | 1399 | 1776 | 124 | 233 | 935 | 921 | 854 |
-| ss_bcs_cold_3v0 | 3.6 | 1.43 | 1278 | 1657 | 223 | 210 | 815 | 926 | 854 |
-| ss_bcs_cold_3v6 | 3.0 | 1.17 | 1018 | 1329 | 20 | 195 | 623 | 906 | 456 |
-| ss_bcs_cold_3v6 | 3.0 | 1.3 | 893 | 1209 | 118 | 166 | 502 | 912 | 456 |
-| ss_bcs_cold_3v6 | 3.0 | 1.43 | 774 | 1090 | 216 | 144 | 383 | 917 | 456 |
-| ss_bcs_cold_3v6 | 3.6 | 1.17 | 1527 | 1897 | 26 | 263 | 1056 | 915 | 854 |
-| ss_bcs_cold_3v6 | 3.6 | 1.3 | 1399 | 1776 | 124 | 233 | 935 | 921 | 854 |
-| ss_bcs_cold_3v6 | 3.6 | 1.43 | 1278 | 1657 | 223 | 210 | 815 | 926 | 854 |
-| ss_bcs_hot_3v0 | 3.0 | 1.17 | 774 | 1213 | -83 | 236 | 229 | 851 | -10 |
-| ss_bcs_hot_3v0 | 3.0 | 1.3 | 574 | 1068 | 4 | 125 | 104 | 869 | -10 |
-| ss_bcs_hot_3v0 | 3.0 | 1.43 | 451 | 948 | 99 | 86 | -13 | 876 | -10 |
-| ss_bcs_hot_3v0 | 3.6 | 1.17 | 1277 | 1778 | -78 | 374 | 588 | 862 | 294 |
-| ss_bcs_hot_3v0 | 3.6 | 1.3 | 1074 | 1634 | 12 | 267 | 460 | 879 | 294 |
-| ss_bcs_hot_3v0 | 3.6 | 1.43 | 947 | 1514 | 108 | 234 | 341 | 886 | 294 |
-| ss_bcs_hot_3v6 | 3.0 | 1.17 | 774 | 1213 | -83 | 236 | 229 | 851 | -10 |
-| ss_bcs_hot_3v6 | 3.0 | 1.3 | 574 | 1068 | 4 | 125 | 104 | 869 | -10 |
-| ss_bcs_hot_3v6 | 3.0 | 1.43 | 451 | 948 | 99 | 86 | -13 | 876 | -10 |
-| ss_bcs_hot_3v6 | 3.6 | 1.17 | 1277 | 1778 | -78 | 374 | 588 | 862 | 294 |
-| ss_bcs_hot_3v6 | 3.6 | 1.3 | 1074 | 1634 | 12 | 267 | 460 | 879 | 294 |
-| ss_bcs_hot_3v6 | 3.6 | 1.43 | 947 | 1514 | 108 | 234 | 341 | 886 | 294 |
-| ff_wcs_cold_3v0 | 3.0 | 1.17 | 1052 | 1391 | 178 | 165 | 675 | 749 | 697 |
-| ff_wcs_cold_3v0 | 3.0 | 1.3 | 934 | 1273 | 278 | 145 | 555 | 754 | 697 |
-| ff_wcs_cold_3v0 | 3.0 | 1.43 | 821 | 1155 | 378 | 130 | 435 | 758 | 697 |
-| ff_wcs_cold_3v0 | 3.6 | 1.17 | 1244 | 1908 | 192 | 180 | 777 | 777 | 744 |
-| ff_wcs_cold_3v0 | 3.6 | 1.3 | 1111 | 1789 | 293 | 147 | 654 | 781 | 744 |
-| ff_wcs_cold_3v0 | 3.6 | 1.43 | 986 | 1671 | 394 | 122 | 532 | 786 | 744 |
-| ff_wcs_cold_3v6 | 3.0 | 1.17 | 1052 | 1391 | 178 | 165 | 675 | 749 | 697 |
-| ff_wcs_cold_3v6 | 3.0 | 1.3 | 934 | 1273 | 278 | 145 | 555 | 754 | 697 |
-| ff_wcs_cold_3v6 | 3.0 | 1.43 | 821 | 1155 | 378 | 130 | 435 | 758 | 697 |
-| ff_wcs_cold_3v6 | 3.6 | 1.17 | 1244 | 1908 | 192 | 180 | 777 | 777 | 744 |
-| ff_wcs_cold_3v6 | 3.6 | 1.3 | 1111 | 1789 | 293 | 147 | 654 | 781 | 744 |
-| ff_wcs_cold_3v6 | 3.6 | 1.43 | 986 | 1671 | 394 | 122 | 532 | 786 | 744 |
-| ff_wcs_hot_3v0 | 3.0 | 1.17 | 744 | 1277 | 89 | 166 | 245 | 694 | 207 |
-| ff_wcs_hot_3v0 | 3.0 | 1.3 | 628 | 1160 | 187 | 140 | 127 | 699 | 207 |
-| ff_wcs_hot_3v0 | 3.0 | 1.43 | 518 | 1044 | 285 | 116 | 10 | 703 | 207 |
-| ff_wcs_hot_3v0 | 3.6 | 1.17 | 1244 | 1847 | 100 | 239 | 668 | 702 | 603 |
-| ff_wcs_hot_3v0 | 3.6 | 1.3 | 1124 | 1729 | 198 | 216 | 549 | 707 | 603 |
-| ff_wcs_hot_3v0 | 3.6 | 1.43 | 1010 | 1613 | 298 | 198 | 430 | 711 | 603 |
-| ff_wcs_hot_3v6 | 3.0 | 1.17 | 744 | 1277 | 89 | 166 | 245 | 694 | 207 |
-| ff_wcs_hot_3v6 | 3.0 | 1.3 | 628 | 1160 | 187 | 140 | 127 | 699 | 207 |
-| ff_wcs_hot_3v6 | 3.0 | 1.43 | 518 | 1044 | 285 | 116 | 10 | 703 | 207 |
-| ff_wcs_hot_3v6 | 3.6 | 1.17 | 1244 | 1847 | 100 | 239 | 668 | 702 | 603 |
-| ff_wcs_hot_3v6 | 3.6 | 1.3 | 1124 | 1729 | 198 | 216 | 549 | 707 | 603 |
-| ff_wcs_hot_3v6 | 3.6 | 1.43 | 1010 | 1613 | 298 | 198 | 430 | 711 | 603 |
+| tt | 3.0 | 1.17 | 882 | 1303 | 56 | 187 | 429 | 799 | 324 |
+| tt | 3.0 | 1.3 | 762 | 1185 | 154 | 161 | 310 | 804 | 324 |
+| tt | 3.0 | 1.43 | 648 | 1068 | 252 | 140 | 191 | 809 | 324 |
+| tt | 3.6 | 1.17 | 1387 | 1873 | 65 | 255 | 860 | 807 | 723 |
+| tt | 3.6 | 1.3 | 1264 | 1754 | 163 | 230 | 739 | 813 | 723 |
+| tt | 3.6 | 1.43 | 1147 | 1636 | 262 | 210 | 620 | 817 | 723 |
+| ss_cold | 3.0 | 1.17 | 1138 | 1392 | 56 | 240 | 722 | 878 | 579 |
+| ss_cold | 3.0 | 1.3 | 1018 | 1273 | 154 | 217 | 602 | 884 | 579 |
+| ss_cold | 3.0 | 1.43 | 903 | 1154 | 253 | 198 | 483 | 889 | 579 |
+| ss_cold | 3.6 | 1.17 | 1575 | 1942 | 56 | 333 | 1041 | 895 | 835 |
+| ss_cold | 3.6 | 1.3 | 1448 | 1822 | 154 | 304 | 920 | 900 | 835 |
+| ss_cold | 3.6 | 1.43 | 1328 | 1703 | 254 | 282 | 800 | 905 | 835 |
+| ff_hot | 3.0 | 1.17 | 603 | 1206 | 49 | 97 | 136 | 726 | 76 |
+| ff_hot | 3.0 | 1.3 | 485 | 1088 | 145 | 65 | 18 | 731 | 76 |
+| ff_hot | 3.0 | 1.43 | 375 | 972 | 243 | 36 | -97 | 736 | 76 |
+| ff_hot | 3.6 | 1.17 | 1088 | 1773 | 61 | 185 | 529 | 735 | 441 |
+| ff_hot | 3.6 | 1.3 | 964 | 1654 | 159 | 157 | 409 | 740 | 441 |
+| ff_hot | 3.6 | 1.43 | 849 | 1537 | 258 | 135 | 291 | 744 | 441 |
+| ss_bcs_cold_3v0 | 3.0 | 1.17 | 1019 | 1332 | 26 | 195 | 622 | 905 | 456 |
+| ss_bcs_cold_3v0 | 3.0 | 1.3 | 894 | 1212 | 123 | 168 | 502 | 911 | 456 |
+| ss_bcs_cold_3v0 | 3.0 | 1.43 | 777 | 1093 | 221 | 146 | 383 | 916 | 456 |
+| ss_bcs_cold_3v0 | 3.6 | 1.17 | 1527 | 1900 | 32 | 263 | 1056 | 914 | 854 |
+| ss_bcs_cold_3v0 | 3.6 | 1.3 | 1400 | 1780 | 130 | 234 | 934 | 920 | 854 |
+| ss_bcs_cold_3v0 | 3.6 | 1.43 | 1279 | 1660 | 229 | 211 | 814 | 925 | 854 |
+| ss_bcs_cold_3v6 | 3.0 | 1.17 | 1019 | 1332 | 26 | 195 | 622 | 905 | 456 |
+| ss_bcs_cold_3v6 | 3.0 | 1.3 | 894 | 1212 | 123 | 168 | 502 | 911 | 456 |
+| ss_bcs_cold_3v6 | 3.0 | 1.43 | 777 | 1093 | 221 | 146 | 383 | 916 | 456 |
+| ss_bcs_cold_3v6 | 3.6 | 1.17 | 1527 | 1900 | 32 | 263 | 1056 | 914 | 854 |
+| ss_bcs_cold_3v6 | 3.6 | 1.3 | 1400 | 1780 | 130 | 234 | 934 | 920 | 854 |
+| ss_bcs_cold_3v6 | 3.6 | 1.43 | 1279 | 1660 | 229 | 211 | 814 | 925 | 854 |
+| ss_bcs_hot_3v0 | 3.0 | 1.17 | 773 | 1216 | -81 | 234 | 228 | 850 | -10 |
+| ss_bcs_hot_3v0 | 3.0 | 1.3 | 577 | 1073 | 7 | 127 | 104 | 867 | -10 |
+| ss_bcs_hot_3v0 | 3.0 | 1.43 | 455 | 953 | 102 | 88 | -13 | 874 | -10 |
+| ss_bcs_hot_3v0 | 3.6 | 1.17 | 1275 | 1781 | -75 | 371 | 587 | 861 | 294 |
+| ss_bcs_hot_3v0 | 3.6 | 1.3 | 1077 | 1640 | 15 | 268 | 460 | 877 | 294 |
+| ss_bcs_hot_3v0 | 3.6 | 1.43 | 951 | 1519 | 111 | 236 | 340 | 883 | 294 |
+| ss_bcs_hot_3v6 | 3.0 | 1.17 | 773 | 1216 | -81 | 234 | 228 | 850 | -10 |
+| ss_bcs_hot_3v6 | 3.0 | 1.3 | 577 | 1073 | 7 | 127 | 104 | 867 | -10 |
+| ss_bcs_hot_3v6 | 3.0 | 1.43 | 455 | 953 | 102 | 88 | -13 | 874 | -10 |
+| ss_bcs_hot_3v6 | 3.6 | 1.17 | 1275 | 1781 | -75 | 371 | 587 | 861 | 294 |
+| ss_bcs_hot_3v6 | 3.6 | 1.3 | 1077 | 1640 | 15 | 268 | 460 | 877 | 294 |
+| ss_bcs_hot_3v6 | 3.6 | 1.43 | 951 | 1519 | 111 | 236 | 340 | 883 | 294 |
+| ff_wcs_cold_3v0 | 3.0 | 1.17 | 1053 | 1395 | 183 | 165 | 674 | 747 | 697 |
+| ff_wcs_cold_3v0 | 3.0 | 1.3 | 936 | 1277 | 283 | 146 | 554 | 752 | 697 |
+| ff_wcs_cold_3v0 | 3.0 | 1.43 | 823 | 1159 | 383 | 131 | 435 | 756 | 697 |
+| ff_wcs_cold_3v0 | 3.6 | 1.17 | 1237 | 1911 | 199 | 173 | 775 | 775 | 744 |
+| ff_wcs_cold_3v0 | 3.6 | 1.3 | 1104 | 1792 | 300 | 140 | 651 | 779 | 744 |
+| ff_wcs_cold_3v0 | 3.6 | 1.43 | 980 | 1674 | 401 | 115 | 529 | 783 | 744 |
+| ff_wcs_cold_3v6 | 3.0 | 1.17 | 1053 | 1395 | 183 | 165 | 674 | 747 | 697 |
+| ff_wcs_cold_3v6 | 3.0 | 1.3 | 936 | 1277 | 283 | 146 | 554 | 752 | 697 |
+| ff_wcs_cold_3v6 | 3.0 | 1.43 | 823 | 1159 | 383 | 131 | 435 | 756 | 697 |
+| ff_wcs_cold_3v6 | 3.6 | 1.17 | 1237 | 1911 | 199 | 173 | 775 | 775 | 744 |
+| ff_wcs_cold_3v6 | 3.6 | 1.3 | 1104 | 1792 | 300 | 140 | 651 | 779 | 744 |
+| ff_wcs_cold_3v6 | 3.6 | 1.43 | 980 | 1674 | 401 | 115 | 529 | 783 | 744 |
+| ff_wcs_hot_3v0 | 3.0 | 1.17 | 748 | 1282 | 92 | 167 | 244 | 691 | 207 |
+| ff_wcs_hot_3v0 | 3.0 | 1.3 | 632 | 1165 | 190 | 142 | 126 | 696 | 207 |
+| ff_wcs_hot_3v0 | 3.0 | 1.43 | 522 | 1049 | 288 | 119 | 10 | 700 | 207 |
+| ff_wcs_hot_3v0 | 3.6 | 1.17 | 1246 | 1852 | 103 | 240 | 668 | 699 | 603 |
+| ff_wcs_hot_3v0 | 3.6 | 1.3 | 1127 | 1735 | 202 | 217 | 548 | 704 | 603 |
+| ff_wcs_hot_3v0 | 3.6 | 1.43 | 1013 | 1618 | 301 | 199 | 429 | 708 | 603 |
+| ff_wcs_hot_3v6 | 3.0 | 1.17 | 748 | 1282 | 92 | 167 | 244 | 691 | 207 |
+| ff_wcs_hot_3v6 | 3.0 | 1.3 | 632 | 1165 | 190 | 142 | 126 | 696 | 207 |
+| ff_wcs_hot_3v6 | 3.0 | 1.43 | 522 | 1049 | 288 | 119 | 10 | 700 | 207 |
+| ff_wcs_hot_3v6 | 3.6 | 1.17 | 1246 | 1852 | 103 | 240 | 668 | 699 | 603 |
+| ff_wcs_hot_3v6 | 3.6 | 1.3 | 1127 | 1735 | 202 | 217 | 548 | 704 | 603 |
+| ff_wcs_hot_3v6 | 3.6 | 1.43 | 1013 | 1618 | 301 | 199 | 429 | 708 | 603 |
 
-The tail keeps 45 to 61 mV with the pad at 1.17 V at every corner, under the 100 mV target,
-because the pair's sources sit one VGS below the pad. M2C and M2 fall short at ff_hot with
-3.0 V and the pad at 1.43 V. These cases are listed in signoff/pending.
+The tail keeps 49 to 65 mV with the pad at 1.17 V at every locked corner, under the 100 mV
+target, because the pair's sources sit one VGS below the pad. M2C and M2 fall short at ff_hot
+with 3.0 V and the pad at 1.43 V. These cases are listed in signoff/pending.
 
 ## Mismatch at ss_cold with the pad at 1.17 V
 
 `make mismatch_cold` runs the 20 fixed-seed samples of the zin bench at ss_cold with the pad and
-REF at 1.17 V. The inductance at 100 MHz spans -74.17 to -58.10 nH, mean
--64.52 nH, sigma 4.421 nH (6.85% of the mean), inside the -75 to
--25 nH limit. The sensitivities that set the bias cell's sizes are in the design notes.
+REF at 1.17 V. The inductance at 100 MHz spans -52.85 to -42.21 nH, mean -46.50 nH, sigma
+2.860 nH (6.15% of the mean), inside the -75 to -25 nH limit. The sensitivities that set the bias
+cell's sizes are in the design notes.
 
 ## Noise
 
-The open-circuit noise voltage at the pad at 100 MHz, from .noise at tt, is 8.68 nV/rtHz
+The open-circuit noise voltage at the pad at 100 MHz, from .noise at tt, is 8.43 nV/rtHz
 against the stretch target of 5 nV/rtHz. The pair puts two input devices and the tail in the
 signal path, where the first cut had one input device (5.02 nV/rtHz). The kit's rppd makes
 thermal noise in .noise: a lone 1 kohm rppd in a scratch deck gave 4.06 nV/rtHz against 4.07
@@ -203,4 +265,7 @@ from 4kTR.
 Typical transistors and the sf and fs corners were not crossed with the passive corners, and
 the crossing corners had no mismatch runs. The headroom bench was not run at 3.3 V. The check
 that the power-down state at the wake event equals the power-down operating point was made on
-the first cut only. No layout exists, so nothing was extracted.
+the first cut only. The bias, input and power-down cells and the top cell are not drawn, so
+only the core is extracted, and its wire resistance is not extracted. The pre-layout bound was
+run on the zin bench alone, at the locked corners and at three crossing corners. No
+electromigration check was run.
