@@ -15,6 +15,12 @@ RULES = ["LU.b", "M1.e", "M2.e", "M3.e", "M4.e", "M5.e",
          "M1.f", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
 
 
+# The cases are written into tests/cases by their generator before the tests, and are not committed.
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    subprocess.run([sys.executable, str(GENERATOR)], check=True, timeout=600)
+
+
 def run_rules(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
                           capture_output=True, text=True, timeout=600)
@@ -91,16 +97,15 @@ def test_named_cell():
     assert lines_by_rule(result.stdout)["M1.e"][0].startswith("no space under 0.44 um")
 
 
-TRUNCATED = (CASES / "m1_fail.gds").read_bytes()[:40]
-
-
 @pytest.mark.parametrize("content, message", [
     (None, "no such file"),
     (b"this is not a layout\n", "Stream has unknown format"),
-    (TRUNCATED, "Unexpected end-of-file"),
+    ("truncated", "Unexpected end-of-file"),
 ])
 def test_unreadable_file(tmp_path, content, message):
     path = tmp_path / "layout.gds"
+    if content == "truncated":
+        content = (CASES / "m1_fail.gds").read_bytes()[:40]
     if content is not None:
         path.write_bytes(content)
     result = run_rules(path)
@@ -121,10 +126,10 @@ def test_unusable_cell(arguments, message):
     assert re.search(message, result.stderr), result.stderr
 
 
-def test_generator_reproduces_cases(tmp_path):
+def test_generator_repeats_itself(tmp_path):
     subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)], check=True, timeout=600)
-    committed = sorted(path.name for path in CASES.glob("*.gds"))
-    generated = sorted(path.name for path in tmp_path.glob("*.gds"))
-    assert generated == committed
-    for name in committed:
+    first = sorted(path.name for path in CASES.glob("*.gds"))
+    second = sorted(path.name for path in tmp_path.glob("*.gds"))
+    assert second == first
+    for name in first:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name

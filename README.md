@@ -223,7 +223,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | benches/*.sp | the testbenches |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
 | sweeps/ | the scratch configurations of the crossing corners and of the pre-layout bound, and the scripts that tabulate the sweeps |
-| tests/ | tests of the measurement and of the rule script, with their cases (GDS cases written by tests/cases/make_layout_cases.py) and the planted faults |
+| tests/ | tests of the measurement and of the rule script, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
 | doc/design_plan.md | the plan of the bias-set core |
 | doc/design_review.rst | the reviews of the plan and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |
