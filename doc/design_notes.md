@@ -104,7 +104,9 @@ The 20-sample set at ss_cold first spread from -96 to -60 nH. A 2 mV offset in e
 gate, one device at a time at ss_cold, moved L by -3.6 nH (bias M1), +2.6 (bias M2), -2.9 (M3),
 +1.9 (M4), -2.0 (MBT), +1.8 (MT) and less than 0.4 nH for the pair, M2, M2C and MD. M1 and M2 of
 the beta multiplier were made four times larger and M3, M4 and M5 got 0.3 V of rppd
-degeneration. The set at ss_cold now spreads from -74.1 to -58.8 nH.
+degeneration. The set at ss_cold then spread from -74.1 to -58.8 nH on the schematic, and spreads
+from -52.8 to -42.7 nH on the extracted core (sign-off run). The bias cell is still the largest
+contributor, but the set lies well inside the limit.
 
 ### The tail lacked headroom at the pad's low end
 
