@@ -51,7 +51,10 @@ def capacitances(path):
 def extracted(found, key):
     if "-" in key:
         return found.get(frozenset(key.split("-")), 0.0)
-    return sum(value for pair, value in found.items() if key in pair and (pair - {key}) <= GROUNDS)
+    # a pair with a term of its own, such as X-REFF, is left out of the net's capacitance to ground
+    own_terms = {frozenset(term.split("-")) for term, _, _ in BUDGET if "-" in term}
+    return sum(value for pair, value in found.items()
+               if key in pair and (pair - {key}) <= GROUNDS and pair not in own_terms)
 
 
 def main():
@@ -63,8 +66,10 @@ def main():
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if not found:
-        print(f"error: {args.netlist}: no capacitors", file=sys.stderr)
+    nets = set().union(*found) if found else set()
+    missing = sorted({name for term, _, _ in BUDGET for name in term.split("-")} - nets)
+    if missing:
+        print(f"error: {args.netlist}: no capacitance on {', '.join(missing)}", file=sys.stderr)
         return 1
     rows = []
     total_budget = total = 0.0

@@ -17,7 +17,7 @@ bias and enable lines. `make budget` extracts the core and puts each figure besi
 | net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |  |
 |---|---|---|---|---|---|---|
 | L | -208.8 | 10.0 | -2.09 | 11.76 | -2.46 | over |
-| X | -42.6 | 15.0 | -0.64 | 13.50 | -0.58 | within |
+| X | -42.6 | 15.0 | -0.64 | 12.50 | -0.53 | within |
 | n2 | -35.3 | 10.0 | -0.35 | 24.98 | -0.88 | over |
 | ret | -2.9 | none |  | 18.45 | -0.05 |  |
 | s1 | 38.6 | none |  | 4.63 | +0.18 | helps L |
@@ -32,12 +32,12 @@ bias and enable lines. `make budget` extracts the core and puts each figure besi
 | n2-ret | -79.8 | 1.0 | -0.08 | 0.42 | -0.03 | within |
 | L-VBP | -165.5 | 0.5 | -0.08 | 0.00 | -0.00 | within |
 | X-REFF | -141.4 | 1.0 | -0.14 | 1.00 | -0.14 | within |
-| sum |  |  | -4.33 |  | -5.95 |  |
+| sum |  |  | -4.33 |  | -5.90 |  |
 
 Six terms are over. L to n2, X to L and L to s1 are mostly the first metal of the pair and of M2
 beside their own gates and across the other terminal's fingers. n2 carries a 3 um bus for the
 current density of I2. L to ret comes from the interleaved M2 and MD and from the L and ret
-buses, which run 1.2 um apart along the pair. The sum is -5.95 nH against -4.33 nH. The
+buses, which run 1.2 um apart along the pair. The sum is -5.90 nH against -4.33 nH. The
 extraction also takes the kit model's own gate fringe out (next section), which moves L by
 about +18 nH at ss_cold, far more than the wiring adds, so every locked row of L holds with room
 on the sign-off netlist.
