@@ -3,7 +3,8 @@
 odenic is a negative-inductance IP for IHP SG13G2. It presents about -37 nH in series with
 about -168 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, core extracted). The
 extraction leaves out the kit model's fringe between a gate and its own contacts, and with that
-fringe put back the same netlist gives -53 nH (`make prelayout`). One cell sits under each patch
+fringe put back the same netlist gives -53 nH (zin bench, tt, `make prelayout` on the extracted
+core). One cell sits under each patch
 of a reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
 widens the tile's bandwidth. The tile is duty-cycled with the radio, so the cell powers down
 to nanoamperes and wakes in about 60 to 140 ns without ringing (wake bench, three corners,
@@ -66,7 +67,7 @@ The project adds rows of its own, in the same run.
 
 The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
 in the same CI run: the kit's DRC deck finds no error, LVS matches, and its locked row, L at
-100 MHz on the core alone, reads -37.4, -45.6 and -33.6 nH at tt, ss_cold and ff_hot (-75 to
+100 MHz on the core alone (zin bench, core extracted), reads -37.4, -45.6 and -33.6 nH at tt, ss_cold and ff_hot (-75 to
 -25 nH). Its layout fault is caught.
 
 The extraction gives the devices pre_layout=0, which takes the kit model's fringe between a gate
@@ -82,8 +83,8 @@ low-corner passives and fast transistors with high-corner passives at -40 and 85
 passives at -40 C gives Re(Zin) -141.5 to -143.8 ohm at 3.0 V and -99 ohm at 3.6 V, where L is also -20.4 nH
 and L(300)/L(50) 1.32. Slow with low passives at 85 C and 3.0 V meets the limit on the sign-off
 netlist (-65.6 nH with the pad at 1.43 V) but gives -91.3 nH with the gate fringe put back.
-`make headroom` shows the thin-oxide tail with 49 to 65 mV of saturation margin at the pad's low
-end, under the 100 mV target (pending). The tables are in doc/results.md.
+`make headroom`, on the schematic dc point, shows the thin-oxide tail with 49 to 65 mV of
+saturation margin at the pad's low end, under the 100 mV target (pending). The tables are in doc/results.md.
 
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted](doc/zin.png)
 
@@ -137,6 +138,9 @@ X and L leave the pair on opposite sides, X below on Metal2 and L above, and out
 devices no X or L wire runs beside n2. The I2 path is drawn for about 1 mA per um of width (design notes). Every pMOS sits in
 the VDD well, so the core has no well of its own and no well capacitance is estimated.
 
+The figures below come from the CI run of `signoff run signoff/odenic_core.toml` on the drawn
+core and from `make rules` on its GDS in the same run.
+
 | check | result |
 |---|---|
 | area | 14,211 um2 |
@@ -167,7 +171,8 @@ the port and REF this way. REF and the pad's dc level may differ by the bias tee
 ## Drive condition for stability
 
 The negative resistance sits across the pad's own capacitance, so the pad is stable only
-while the impedance that drives it stays below |Re Zin| (about 160 ohm) at every frequency,
+while the impedance that drives it stays below |Re Zin| (at least 157 ohm at 100 MHz, zin bench,
+ff_hot, core extracted) at every frequency,
 dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
 meets this, and the step bench shows the pad settling in under 2 ns there (three corners, core extracted). The 504-ohm load
 alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
