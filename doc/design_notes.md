@@ -39,7 +39,10 @@ SalBlock spaces between the rppd resistors, and TopMetal1 width and notches arou
 pair is now under one ThickGateOx shape, the VDD tie sits 0.7 um inside the well, the resistors
 stand 1 um apart, and each top plate is one TopMetal1 shape. The gate straps of the mirror row
 landed on the ret and L buses within 0.3 um of the pair's drain straps (M1.b, V1.b). Each strap
-now takes the place on its gate pad furthest from the pair's straps.
+now takes the place on its gate pad furthest from the pair's straps. The trim units were first
+drawn at the kit's least cmim side, 1.14 um, which gives 1.2996 um2 against the least MIM area of
+1.30 um2 (MIM.f), and the TopMetal1 over them left notches under 1.64 um. The units are 1.15 um and
+share one TopMetal1 shape.
 
 ### Couplings between the buses
 
