@@ -165,7 +165,7 @@ for s in strips[0::2]:
 # cascode
 M2C_X = -23.5
 strips, gates = device("pmosHV", M2C_X, PMOS_Y, w="120u", l="0.45u", ng=24)
-x, yc = side_gate((M2C_X - 1.7, M2C_X - 0.45), gates, PMOS_Y + 5.1, PMOS_Y + 5.54)
+_, yc = side_gate((M2C_X - 1.7, M2C_X - 0.45), gates, PMOS_Y + 5.1, PMOS_Y + 5.54)
 pin("Metal1", "VBP", M2C_X - 1.65, yc - 0.15, M2C_X - 0.5, yc + 0.15)
 for s in strips[0::2]:
     tap("n2", s, PMOS_Y + 5.0)
