@@ -206,16 +206,17 @@ pin("Metal1", "VDD", -20.0, VDD_LOW, -19.0, VDD_HIGH)
 # load resistor, degeneration halves and dummies side by side
 D1_X, RL_X, R2A_X, R2B_X, D2_X = 36.0, 41.0, 46.0, 55.0, 64.0
 RL_Y, R2_Y = 1.87, 5.5
-for x, y, w, l in ((D1_X, RL_Y, "4u", "10u"), (RL_X, RL_Y, "4u", "10u"), (R2A_X, R2_Y, "8u", "0.5u"),
+RL_LENGTH = 10.0
+for x, y, w, l in ((D1_X, RL_Y, "4u", f"{RL_LENGTH:g}u"), (RL_X, RL_Y, "4u", f"{RL_LENGTH:g}u"), (R2A_X, R2_Y, "8u", "0.5u"),
                    (R2B_X, R2_Y, "8u", "0.5u"), (D2_X, R2_Y, "8u", "0.5u")):
     device("rppd", x, y, w=w, l=l, b=0)
 
 # dummies tied to vss
-box("Metal1", D1_X + 0.02, VSS_LOW, D1_X + 3.98, RL_Y + 10.93)
+box("Metal1", D1_X + 0.02, VSS_LOW, D1_X + 3.98, RL_Y + RL_LENGTH + 0.93)
 box("Metal1", D2_X + 0.02, VSS_LOW, D2_X + 7.98, R2_Y + 0.93)
 
 # rl from ret to l
-box("Metal1", RL_X + 0.02, TRACK_Y["L"] - 0.145, RL_X + 3.98, RL_Y + 10.93)
+box("Metal1", RL_X + 0.02, TRACK_Y["L"] - 0.145, RL_X + 3.98, RL_Y + RL_LENGTH + 0.93)
 vias("Via1", RL_X + 0.1, TRACK_Y["L"] - 0.095, RL_X + 3.9, TRACK_Y["L"] + 0.095)
 tracks["L"] += [RL_X, RL_X + 4.0]
 rl_ret_x = RL_X + 2.0

@@ -1,0 +1,301 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from odenic import model
+from odenic.zin import R_LOAD, L_LOAD, q_resistance
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^(\w+) = ({NUMBER})\s*$", re.M)
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                     r"no such vector|unable to find definition|undefined parameter|is not a valid|singular matrix|"
+                     r"gmin stepping failed|source stepping failed|no simulations run|not available or has zero length", re.I | re.M)
+NOISE = re.compile(rf"^onoise_[a-z]\.(?P<path>[\w.]+)\.(?P<device>nsg13_(?:lv|hv)_(?:nmos|pmos)|nr1|r1|rfloat\d+) = (?P<value>{NUMBER})$", re.M)
+LOW, HIGH = 1e6, 100e6
+OMEGA = 2 * math.pi * HIGH
+GAMMA = 2 / 3
+NODES = {"pad": "pad", "x": "xdut.x", "reff": "xdut.reff", "vbt": "xdut.vbt", "vbp": "xdut.vbp",
+         "l": "xdut.xcore.l", "ret": "xdut.xcore.ret", "n2": "xdut.xcore.n2",
+         "s1": "xdut.xcore.s1", "s1r": "xdut.xcore.s1r", "t": "xdut.xcore.t"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    def __init__(self, environment=os.environ, root=Path.cwd()):
+        try:
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.ven = float(environment["SIGNOFF_VEN"])
+            self.temperature = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+        self.vpad = float(environment.get("SIGNOFF_VPAD", 1.3))
+        self.vref = self.vpad + float(environment.get("SIGNOFF_REFOFFSET", 0))
+        self.top = root / "cells" / "odenic.spice"
+        for path in (self.header, self.netlist, self.top):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        self.cells = read_cells(self.netlist.read_text())
+
+    def simulate(self, name, body, control):
+        deck = self.folder / f"model_{name}.sp"
+        deck.write_text("\n".join([f"odenic model: {name}", f".include {self.header}", f".include {self.netlist}",
+                                   f".include {self.top}", body, ".control", "set num_threads=1", "set numdgt=12",
+                                   control, ".endc", ".end", ""]))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (self.folder / f"model_{name}.log").write_text(text)
+        if done.returncode or (failure := FAILURE.search(text)):
+            line = failure.group(0) if done.returncode == 0 else f"ngspice exited with {done.returncode}"
+            raise BenchError(f"{deck.name}: {line.strip()}; see {deck.with_suffix('.log')}")
+        return text
+
+    def environment_deck(self):
+        return "\n".join([
+            f"vport pin 0 dc {self.vpad} ac 1", "rport pin pad 50 noisy=0",
+            "lload pad load_q 120n", f"rq load_q load_r {q_resistance(L_LOAD):.6g} noisy=0", f"rload load_r 0 {R_LOAD:g} noisy=0",
+            f"vref ref 0 {self.vref}", f"vvdd vdd 0 {self.vdd}", f"ven en_drive 0 {self.ven}", "ren en_drive en 1k noisy=0",
+            "xdut pad ref en vdd 0 odenic",
+            f".nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={self.vdd - 1.1}"])
+
+    def whole_circuit(self):
+        """The operating point, the impedance at the pad and its noise, all in the reference environment."""
+        operating_point = "\n".join(f"let op_{name} = v({node})\nprint op_{name}" for name, node in NODES.items())
+        load = f"let y_load = 1 / ({R_LOAD + q_resistance(L_LOAD):.6g} + j(2 * pi * frequency * {L_LOAD:g}))"
+        impedance = "\n".join([load, "let z_ip = 1 / (-i(vport) / v(pad) - y_load)"] + [
+            f"let z_{label}_re = real(z_ip[{index}])\nlet z_{label}_im = imag(z_ip[{index}])\nprint z_{label}_re z_{label}_im"
+            for label, index in (("50m", 0), ("100m", 50), ("300m", 250))])
+        text = self.simulate("whole", self.environment_deck(), "\n".join([
+            "op", operating_point,
+            "ac lin 251 50meg 300meg", impedance,
+            "noise v(pad) vport lin 1 100meg 100meg 1", "setplot noise1", "print all"]))
+        values = scalars(text)
+        point = {name: need(values, f"op_{name}", "whole") for name in NODES}
+        transistors = {}
+        for label, frequency in (("50m", 50e6), ("100m", 100e6), ("300m", 300e6)):
+            transistors[frequency] = complex(need(values, f"z_{label}_re", "whole"), need(values, f"z_{label}_im", "whole"))
+        noise = noise_contributions(text)
+        return point, transistors, noise
+
+    def core_in_place(self, point, name, drive, holds):
+        """The core with its bias cells running and the pad held at its dc level; X, L, ret or n2 held or driven."""
+        body = [f"vpad pad 0 dc {point['pad']:.12g}", f"vref ref 0 {self.vref}", f"vvdd vdd 0 {self.vdd}",
+                f"ven en_drive 0 {self.ven}", "ren en_drive en 1k noisy=0", "xdut pad ref en vdd 0 odenic",
+                f".nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={self.vdd - 1.1}"]
+        control = ["op", "ac dec 1 1meg 100meg"]
+        for node in [drive, *holds]:
+            body.append(f"vhold_{node} {NODES[node]} 0 dc {point[node]:.12g} ac {1 if node == drive else 0}")
+            control += [f"let tmp = -i(vhold_{node})"]
+            for label, index in (("low", 0), ("high", 2)):
+                control += [f"let {node}_{label}_re = real(tmp[{index}])", f"let {node}_{label}_im = imag(tmp[{index}])",
+                            f"print {node}_{label}_re {node}_{label}_im"]
+        values = scalars(self.simulate(name, "\n".join(body), "\n".join(control)))
+        return {node: {frequency: complex(need(values, f"{node}_{label}_re", name), need(values, f"{node}_{label}_im", name))
+                       for label, frequency in (("low", LOW), ("high", HIGH))} for node in [drive, *holds]}
+
+    def passives(self, point):
+        """R2, RL and Rs at the corner's sheet resistance, the cmim at L, and the pad's capacitance from the input network."""
+        core, inbias = self.cells["odenic_core"], self.cells["odenic_inbias"]
+        groups = {"r2a": resistors(core, "s1", "t"), "r2b": resistors(core, "t", "s1r"), "rl": resistors(core, "l", "ret"),
+                  "rs": resistors(inbias, "pad", "x")}
+        capacitors = [line for line in core if line.model == "cap_cmim" and set(line.nodes[:2]) == {"l", "vss"}]
+        if not capacitors:
+            raise BenchError(f"{self.netlist}: odenic_core has no cap_cmim from L to VSS")
+        levels = {"r2a": ("s1", "t"), "r2b": ("t", "s1r"), "rl": ("l", "ret"), "rs": ("pad", "x")}
+        body, control = [], ["op", "ac dec 1 1meg 100meg"]
+        for group, lines in groups.items():
+            first, second = levels[group]
+            for number, line in enumerate(lines):
+                tag = f"{group}_{number}"
+                body += [f"va_{tag} a_{tag} 0 dc {point[first]:.12g} ac 1", f"vb_{tag} b_{tag} 0 dc {point[second]:.12g}",
+                         f"x_{tag} a_{tag} b_{tag} 0 {line.model} {line.parameters}"]
+                control += [f"let g_{tag} = real(-i(va_{tag})[0])", f"print g_{tag}"]
+        for number, line in enumerate(capacitors):
+            body += [f"vc_{number} c_{number} 0 dc {point['l']:.12g} ac 1", f"xc_{number} c_{number} 0 {line.model} {line.parameters}"]
+            control += [f"let c_{number} = imag(-i(vc_{number})[2]) / (2 * pi * 1e8)", f"print c_{number}"]
+        body += [f"vpin pin 0 dc {point['pad']:.12g} ac 1", f"vxin xin 0 dc {point['x']:.12g}", f"vrefin refin 0 {self.vref}",
+                 "xin pin xin refin reffin 0 odenic_inbias"]
+        control += ["let c_pad = imag(-i(vpin)[2]) / (2 * pi * 1e8)", "print c_pad"]
+        values = scalars(self.simulate("passives", "\n".join(body), "\n".join(control)))
+        ohms = {group: 1 / sum(need(values, f"g_{group}_{number}", "passives") for number in range(len(lines)))
+                for group, lines in groups.items()}
+        cmim = sum(need(values, f"c_{number}", "passives") for number in range(len(capacitors)))
+        return ohms, cmim, need(values, "c_pad", "passives")
+
+    def run(self):
+        point, transistors, noise = self.whole_circuit()
+        ohms, cmim, c_pad = self.passives(point)
+        drive_x = self.core_in_place(point, "drive_x", "x", ["l", "ret"])
+        drive_l = self.core_in_place(point, "drive_l", "l", ["x", "ret"])
+        bridge = self.core_in_place(point, "bridge", "l", ["x", "ret", "n2"])
+        drive_ret = self.core_in_place(point, "drive_ret", "ret", ["x", "l"])
+        p = parameters(ohms, c_pad, drive_x, drive_l, bridge, drive_ret)
+        return report(p, cmim, transistors, noise, self.cells, self.temperature)
+
+
+class Instance:
+    def __init__(self, line):
+        words = line.split()
+        self.name = words[0].lower()
+        position = next((index for index, word in enumerate(words[1:], 1) if "=" in word), len(words))
+        self.model = words[position - 1].lower()
+        self.nodes = [word.lower() for word in words[1:position - 1]]
+        self.parameters = " ".join(words[position:])
+
+
+def read_cells(text):
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = cells.setdefault(words[1].lower(), [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            current.append(Instance(line))
+    for cell in ("odenic_core", "odenic_inbias"):
+        if cell not in cells:
+            raise BenchError(f"the netlist has no subcircuit {cell}")
+    return cells
+
+
+def resistors(instances, first, second):
+    found = [line for line in instances if line.model == "rppd" and set(line.nodes[:2]) == {first, second}]
+    if not found:
+        raise BenchError(f"no rppd between {first} and {second}")
+    return found
+
+
+def scalars(text):
+    return {name: float(value) for name, value in VALUE.findall(text)}
+
+
+def need(values, name, deck):
+    if name not in values or not math.isfinite(values[name]):
+        raise BenchError(f"the {deck} deck printed no {name}")
+    return values[name]
+
+
+def delay(value, omega=OMEGA):
+    """tau from G = g/(1 + jw tau) at w: tan(-arg G)/w, negative for a lead."""
+    return math.tan(-np.angle(value)) / omega
+
+
+def parameters(ohms, c_pad, drive_x, drive_l, bridge, drive_ret):
+    c_f = -bridge["x"][HIGH].imag / OMEGA
+    g1_stage = drive_x["l"][LOW].real
+    g2 = drive_l["x"][LOW].real
+    stage = drive_x["l"][HIGH] + 1j * OMEGA * c_f
+    mirror = drive_l["x"][HIGH] + 1j * OMEGA * c_f
+    share = -drive_x["ret"][HIGH] / stage
+    r2 = ohms["r2a"] + ohms["r2b"]
+    if g1_stage <= 0 or g1_stage * r2 >= 1:
+        raise BenchError(f"g1' = {g1_stage:g} S with R2 = {r2:g} ohm leaves no undegenerated g1")
+    y_return = drive_ret["ret"][HIGH] - 1 / ohms["rl"]
+    tau_share = delay(share)
+    return model.Parameters(
+        g1=g1_stage / (1 - g1_stage * r2), g2=g2, r2=r2, rl=ohms["rl"], rs=ohms["rs"],
+        c=drive_l["l"][HIGH].imag / OMEGA - c_f, c_x=drive_x["x"][HIGH].imag / OMEGA - c_f, c_f=c_f, c_p=c_pad,
+        tau_loop=delay(stage) + delay(mirror),
+        r_return=1 / y_return.real, c_return=y_return.imag / OMEGA,
+        share=abs(share) * math.hypot(1, OMEGA * tau_share), tau_share=tau_share)
+
+
+def noise_contributions(text):
+    total = scalars(text).get("onoise_spectrum")
+    if total is None:
+        raise BenchError("the whole deck printed no onoise_spectrum")
+    parts = {match["path"]: float(match["value"]) for match in NOISE.finditer(text)}
+    if abs(sum(value ** 2 for value in parts.values()) - total ** 2) > 0.01 * total ** 2:
+        raise BenchError("the noise contributions that were read do not add up to onoise_spectrum")
+    return total, parts
+
+
+def noise_groups(parts, cells):
+    core = {line.name: line for line in cells["odenic_core"]}
+    groups = defaultdict(float)
+    for path, value in parts.items():
+        block, _, instance = path.removeprefix("xdut.").partition(".")
+        line = core.get(instance) if block == "xcore" else None
+        if line and line.model == "sg13_hv_nmos" and line.nodes[1] in ("x", "reff"):
+            group = "pair"
+        elif line and line.model == "sg13_hv_pmos" and line.nodes[1] == "l":
+            group = "mirror"
+        elif line and line.model == "rppd" and set(line.nodes[:2]) in ({"s1", "t"}, {"t", "s1r"}, {"l", "ret"}):
+            group = "core_resistors"
+        elif path == "xdut.xinbias.xrs":
+            group = "core_resistors"
+        elif block == "xcore":
+            group = "core_other"
+        elif block == "xbias":
+            group = "bias"
+        elif block == "xinbias":
+            group = "ref_filter"
+        else:
+            group = "other"
+        groups[group] += value ** 2
+    return {group: math.sqrt(value) for group, value in groups.items()}
+
+
+def report(p, cmim, transistors, noise, cells, temperature):
+    terms = model.inductance_terms(p)
+    l_model = sum(terms.values())
+    z_transistors = transistors[100e6]
+    l_transistors = z_transistors.imag / OMEGA
+    ratio_transistors = (transistors[300e6].imag / (2 * math.pi * 300e6)) / (transistors[50e6].imag / (2 * math.pi * 50e6))
+    results = model.figures(p)
+    total, parts = noise
+    y_ip = 1 / z_transistors
+    y_environment = 1 / 50 + 1 / (R_LOAD + q_resistance(L_LOAD) + 1j * OMEGA * L_LOAD)
+    open_gain = abs(1 + y_environment / y_ip)
+    groups = noise_groups(parts, cells)
+    modelled = math.sqrt(sum(groups.get(group, 0) ** 2 for group in ("pair", "mirror", "core_resistors")))
+    lines = [
+        ("k_ohm2", model.k_factor(p)), ("g1_ms", p.g1 * 1e3), ("g1_degenerated_ms", model.degenerated_transconductance(p) * 1e3),
+        ("g2_ms", p.g2 * 1e3), ("r2_ohm", p.r2), ("rl_ohm", p.rl), ("rs_ohm", p.rs),
+        ("c_l_ff", p.c * 1e15), ("c_cmim_ff", cmim * 1e15), ("c_x_ff", p.c_x * 1e15), ("c_f_ff", p.c_f * 1e15),
+        ("c_p_ff", p.c_p * 1e15), ("tau_loop_ps", p.tau_loop * 1e12), ("r_return_ohm", p.r_return),
+        ("c_return_ff", p.c_return * 1e15), ("share", p.share), ("tau_share_ps", p.tau_share * 1e12),
+        *((f"term_{name}_nh", value * 1e9) for name, value in terms.items()),
+        ("cmim_share_pct", 100 * terms["inverter"] * cmim / p.c / l_model),
+        ("l_model_nh", results["l_100m_nh"]), ("l_transistors_nh", l_transistors * 1e9),
+        ("re_model_ohm", results["re_100m_ohm"]), ("re_transistors_ohm", z_transistors.real),
+        ("ratio_model", results["l_ratio_300_50"]), ("ratio_transistors", ratio_transistors),
+        ("err_pct", 100 * abs(l_model - l_transistors) / abs(l_transistors)),
+        ("vn_model_nv", model.open_pad_noise(p, temperature, GAMMA) * 1e9),
+        ("vn_same_devices_nv", modelled * open_gain * 1e9),
+        *((f"vn_{group}_nv", value * open_gain * 1e9) for group, value in sorted(groups.items())),
+        ("vn_transistors_nv", total * open_gain * 1e9),
+    ]
+    return lines
+
+
+def main():
+    try:
+        lines = Bench().run()
+    except (BenchError, model.ParameterError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    print("vn_model_nv is an estimate from the model's equations: the thermal noise of M1, M2, R2, RL and Rs "
+          "with a channel factor of 2/3. vn_same_devices_nv is the .noise part of those devices, "
+          "and vn_transistors_nv the whole circuit's .noise, both at the open pad.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
