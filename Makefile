@@ -57,7 +57,7 @@ SWEEP_CORES := 3
 SIM := signoff sim $(SWEEP_CONFIG)
 KEEP = || [ $$? -eq 1 ] || { cat $$log; exit 1; }
 
-.PHONY: crossings headroom mismatch_cold budget prelayout
+.PHONY: crossings headroom mismatch_cold drive budget prelayout
 crossings: netlists layout
 	rm -rf build/sweeps/crossings
 	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -86,6 +86,17 @@ mismatch_cold: netlists layout
 	  -j $(SWEEP_CORES) --out build/sweeps/mismatch_cold"; \
 	echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP)
 	python3 sweeps/mismatch.py build/sweeps/mismatch_cold/spec/values.csv --row l_100m_mismatch --figure zin.l_100m_nh --where "ss_cold vpad=1.17" --samples 20
+
+# The port's source resistance on the step bench, up to where the pad leaves its operating point.
+DRIVE_RSOURCE := 50,100,150,200,300,400,500,700,1000,1500,2000
+
+drive: netlists layout
+	rm -rf build/sweeps/drive build/sweeps/drive.log
+	@mkdir -p build/sweeps; log=build/sweeps/drive.log; \
+	command="signoff sim signoff/odenic.toml step --corner tt,ss_cold,ff_hot --at rsource=$(DRIVE_RSOURCE) \
+	  --samples 0 -j $(SWEEP_CORES) --out build/sweeps/drive"; \
+	echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP)
+	python3 sweeps/drive.py build/sweeps/drive.log --rsource $(DRIVE_RSOURCE) $(LOCKED_CORNERS)
 
 budget: netlists layout
 	signoff extract signoff/odenic_core.toml

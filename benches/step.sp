@@ -4,6 +4,7 @@ odenic step: pad settling after a 20 mV step of the port
 .param refoffset = 0
 .param vstep = 0.02
 .param tevent = 200n
+.param rsource = 50
 .param tstop = {tevent + 3u}
 .csparam tevent = {tevent}
 .csparam tstop = {tstop}
@@ -11,7 +12,7 @@ odenic step: pad settling after a 20 mV step of the port
 
 * port with its step
 vport pin 0 dc {vpad + vstep} pwl(0 {vpad} {tevent} {vpad} {tevent + 1n} {vpad + vstep})
-rport pin pad 50 noisy=0
+rport pin pad {rsource} noisy=0
 
 * reference load
 lload pad load_q 120n
@@ -32,7 +33,7 @@ xdut pad ref en vdd 0 odenic
 .nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 .options reltol=1e-5 method=gear
-.save v(pad)
+.save v(pad) i(vvdd)
 
 .control
 set num_threads=1
@@ -64,6 +65,15 @@ end
 let tail_high = vecmax(v(pad) * in_tail + (1 - in_tail) * -1e3)
 let tail_low = -vecmax(-v(pad) * in_tail + (1 - in_tail) * -1e3)
 let osc_pp_mv = (tail_high - tail_low) * 1e3
-print settle_ns osc_pp_mv
+
+* Weigh each time step of the last 200 ns by its length, because the steps are uneven and a
+* meas would print its own result as one more figure.
+let n = length(time)
+let t_late = time[1,n-1]
+let t_early = time[0,n-2]
+let weight = (t_late - t_early) * (t_early ge (t_end - 200n))
+let pad_dc_v = mean(weight * (v(pad)[1,n-1] + v(pad)[0,n-2]) / 2) / mean(weight)
+let i_supply_ma = -mean(weight * (i(vvdd)[1,n-1] + i(vvdd)[0,n-2]) / 2) / mean(weight) * 1e3
+print settle_ns osc_pp_mv pad_dc_v i_supply_ma
 .endc
 .end

@@ -176,8 +176,15 @@ ff_hot, core extracted) at every frequency,
 dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
 meets this, and the step bench shows the pad settling in under 2 ns there (three corners, core extracted). The 504-ohm load
 alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
-here. The tile must therefore hold the pad through a source well below 160 ohm at every
-frequency.
+here.
+
+`make drive` sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench (three
+corners, core extracted). The step settles at every point, but the pad's dc level and the supply
+current stay within 2% of their 50-ohm values only up to 100 ohm at tt and up to 50 ohm at
+ss_cold and ff_hot. At 100 ohm they move by 5 to 11% at those two corners, and at 2 kohm the pad
+ends between 0.53 and 2.44 V. The tile must therefore hold the pad through a source well below
+160 ohm at every frequency, and through 50 ohm or less at dc to keep the pad's operating point.
+The table is in doc/results.md.
 
 ## Use
 
@@ -198,7 +205,7 @@ which writes `zin.s1p` and prints the inductance and resistance. The second runs
 | `make zin` | the zin bench at tt through `signoff sim` |
 | `make layout` | the core's GDS into build/gds, from layout/odenic_core.py |
 | `make rules` | LU.b and the wide-line spacing rules on every drawn cell, by layout/rules.py |
-| `make test` | the tests of the S11-to-Zin measurement and of the rule script |
+| `make test` | the tests of the S11-to-Zin measurement, of the rule script and of the drive table |
 | `make supply` | the whole supply current from 3.0 to 3.6 V at ff_hot (.dc) |
 | `make weights` | the inductance added per picofarad at each core node, at every corner |
 | `make crossings` | zin, wake and por_1us at the eight crossings of passive and transistor corners |
@@ -206,6 +213,7 @@ which writes `zin.s1p` and prints the inductance and resistance. The second runs
 | `make mismatch_cold` | the 20 mismatch samples of zin at ss_cold with the pad at 1.17 V |
 | `make budget` | the extracted capacitance of each core net beside its wiring budget |
 | `make prelayout` | zin at the three corners on the extracted core with the kit's pre-layout gate fringe |
+| `make drive` | the step bench at the three corners with the port's source resistance from 50 ohm to 2 kohm |
 | `make plots` | doc/zin.png from the zin runs of the last sign-off, and doc/odenic_core.png |
 
 ## Sign-off
@@ -228,7 +236,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | benches/*.sp | the testbenches |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
 | sweeps/ | the scratch configurations of the crossing corners and of the pre-layout bound, and the scripts that tabulate the sweeps |
-| tests/ | tests of the measurement and of the rule script, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
+| tests/ | tests of the measurement, of the rule script and of the drive table, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
 | doc/design_plan.md | the plan of the bias-set core |
 | doc/design_review.rst | the reviews of the plan and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |
