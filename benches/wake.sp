@@ -93,5 +93,17 @@ let osc_pp_mv = (tail_high - tail_low) * 1e3
 let p_active_mw = op1.p_active_mw
 let i_port_ma = op1.i_port_ma
 print i_pd_ua wake_ns settle_ns osc_pp_mv p_active_mw i_port_ma
+
+* waveforms around the wake-up
+let index = vector(length(time))
+let first = vecmax(index * (time le (t0 - 500n)))
+let last = vecmin(index + (time lt (t0 + 1u)) * length(time))
+let time_from_en = time[first,last] - t0
+let pad_voltage = v(pad)[first,last]
+let supply_current = supply[first,last]
+setscale time_from_en
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt pad_voltage supply_current
 .endc
 .end

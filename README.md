@@ -88,6 +88,19 @@ saturation margin at the pad's low end, under the 100 mV target (pending). The t
 
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted](doc/zin.png)
 
+`make levels` runs the zin bench at each locked corner with the pad and REF at seven levels from
+1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -51 and -31 nH
+over that set. The supply moves L more than the pad's level does, and the pad's level moves it
+most at ff_hot with VDD at 3.0 V, from -40.6 nH at 1.17 V to -50.9 nH at 1.43 V.
+
+![L at 100 MHz against the pad's dc level at three supplies, zin bench, core extracted, make levels](doc/levels.png)
+
+At wake-up the pad moves from 1.18 V, the level that the port and the reference load set in
+power-down, to its active level of 1.25 to 1.37 V, and the supply current rises from nanoamperes
+to 2.8 to 6.4 mA (wake bench, three corners, core extracted).
+
+![The pad and the supply current at wake-up, wake bench, three corners, core extracted](doc/wake.png)
+
 ## Design
 
 The pad's dc level reaches the core only as common mode. The input device is a source-coupled
@@ -206,7 +219,8 @@ which writes `zin.s1p` and prints the inductance and resistance. The second runs
 | `make mismatch_cold` | the 20 mismatch samples of zin at ss_cold with the pad at 1.17 V |
 | `make budget` | the extracted capacitance of each core net beside its wiring budget |
 | `make prelayout` | zin at the three corners on the extracted core with the kit's pre-layout gate fringe |
-| `make plots` | doc/zin.png from the zin runs of the last sign-off, and doc/odenic_core.png |
+| `make levels` | zin at the three corners over seven pad levels and three supplies, for doc/levels.png |
+| `make plots` | doc/zin.png and doc/wake.png from the zin and wake runs of the last sign-off, doc/levels.png from the log of `make levels`, and doc/odenic_core.png |
 
 ## Sign-off
 
