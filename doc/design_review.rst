@@ -33,8 +33,10 @@ reason for none, and the test or run that covers it. Figures are from the schema
    * - R3
      - A model from g1, g2, C, R2 and RL alone is 55% from the transistors.
      - serious
-     - The model is to carry C_X, C_f, C_P and wp from block simulations. Not built yet.
-     - model row, pending
+     - The model carries C_X, C_f, C_P, wp and the return diode, each from block simulations
+       of the core in place at the corner. It is 3.3%, 2.6% and 4.4% from the extracted
+       transistors at tt, ss_cold and ff_hot.
+     - model row at every corner (model bench, core extracted)
    * - R4
      - With g close to 1/Rb, K grows as Rsh^2 and doubles the corner spread of L.
      - serious

@@ -141,6 +141,7 @@ class Bench:
         bridge = self.core_in_place(point, "bridge", "l", ["x", "ret", "n2"])
         drive_ret = self.core_in_place(point, "drive_ret", "ret", ["x", "l"])
         p = parameters(ohms, c_pad, drive_x, drive_l, bridge, drive_ret)
+        write_band(self.folder / "model_zin.txt", p)
         return report(p, cmim, transistors, noise, self.cells, self.temperature)
 
 
@@ -212,6 +213,12 @@ def parameters(ohms, c_pad, drive_x, drive_l, bridge, drive_ret):
         tau_loop=delay(stage) + delay(mirror),
         r_return=1 / y_return.real, c_return=y_return.imag / OMEGA,
         share=abs(share) * math.hypot(1, OMEGA * tau_share), tau_share=tau_share)
+
+
+def write_band(path, p):
+    impedance = model.impedance(model.BAND, p)
+    rows = [f"{frequency:.6e} {z.real:.6e} {z.imag / (2 * math.pi * frequency) * 1e9:.6e}" for frequency, z in zip(model.BAND, impedance)]
+    path.write_text("frequency_hz re_ohm l_nh\n" + "\n".join(rows) + "\n")
 
 
 def noise_contributions(text):

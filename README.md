@@ -48,7 +48,7 @@ run is SIGNOFF OPEN: the rows in `signoff/pending` are not met or not built yet.
 | power-on, 100 us ramp | por_100us | 2 us | 5.83 | 0 | 13.36 | missed at tt and ff_hot, pending |
 | active power at 3.3 V, 27 C | wake | 15 mW | 14.42 | | | met, core extracted |
 | power-down current at ff_hot | wake | 1 uA | | | 0.005 | met, core extracted |
-| model against transistors | model | 15% | | | | not built, pending |
+| model against transistors, L at 100 MHz | model | 15% | 3.3% | 2.6% | 4.4% | met, model and core extracted |
 | noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 8.43 | | | missed, stretch |
 | mismatch sigma of L (stretch) | zin | 5% | 4.1% | | | met, stretch |
 
@@ -64,6 +64,12 @@ The project adds rows of its own, in the same run.
 | power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | 15 mW | 14.77 | tt, 1.43 V | met, core extracted |
 | L and Re with REF 20 mV off the pad | as above | -32.9 nH, -154.8 ohm | ff_hot | met, core extracted |
 | supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.67% | ff_hot, 1.43 V | missed, pending |
+
+Two circuit faults are planted in copies of the project by `signoff run`, and both are caught
+in the same CI run. In dead_startup the bias's start-up device never turns on, and the wake row
+fails at every corner. In load_length the load resistor RL is drawn 30 um long instead of
+10 um, which moves the model's RL, g2 and K, and the l_100m row fails at every corner, with L
+between -214 and -3650 nH.
 
 The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
 in the same CI run: the kit's DRC deck finds no error, LVS matches, and its locked row, L at
@@ -193,11 +199,29 @@ here.
 
 `make drive` sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench (three
 corners, core extracted). The step settles at every point, but the pad's dc level and the supply
-current stay within 2% of their 50-ohm values only up to 100 ohm at tt and up to 50 ohm at
-ss_cold and ff_hot. At 100 ohm they move by 5 to 11% at those two corners, and at 2 kohm the pad
-ends between 0.53 and 2.44 V. The tile must therefore hold the pad through a source well below
-160 ohm at every frequency, and through 50 ohm or less at dc to keep the pad's operating point.
-The table is in doc/results.md.
+current stay within 2% of their 50-ohm values only up to 60 ohm at ss_cold and ff_hot and up to
+100 ohm at tt. At 70 ohm the supply current moves by 4% at those two corners, and at 2 kohm the
+pad ends between 0.53 and 2.44 V. The tile must therefore hold the pad through 60 ohm or less at
+every frequency, dc included. The table is in doc/results.md.
+
+## Model
+
+`odenic/model.py` gives Zin = -K (jwC + 1/RL) with K = (1 + g1 R2)/(g1 g2), solved on the
+nodes X, L and the return node, with the terms that the transistors add: the return diode, the
+capacitance bridging X and L, the capacitance at X, the loop's excess phase, and the pad's
+capacitance behind Rs. It also estimates the open pad's noise from M1, M2 and the resistors.
+The model bench (`python3 -m odenic.model_bench`, bench model of signoff/odenic.toml) takes the
+parameters from block simulations at each corner, on the extracted core, and prints each
+parameter, each term of L, the model's L and the whole circuit's L. The model meets its row at
+every corner, 3.3%, 2.6% and 4.4% at tt, ss_cold and ff_hot against 15%. The largest terms at tt
+are K C at L (-16.7 nH) and the loop's excess phase (-7.9 nH), and the cmim carries 2.9% of L
+(model bench, core extracted). The datasheet has the whole table.
+
+    python3 -m odenic.model --g1 8e-3 --g2 8e-3 --r2 500 --c 0.55e-12 --rl 260
+
+prints L and Re at 100 MHz of the ideal inverter. Its optional parasitic terms default to zero.
+
+The datasheet for the tile integrator is doc/datasheet.md.
 
 ## Use
 
@@ -218,7 +242,7 @@ which writes `zin.s1p` and prints the inductance and resistance. The second runs
 | `make zin` | the zin bench at tt through `signoff sim` |
 | `make layout` | the core's GDS into build/gds, from layout/odenic_core.py |
 | `make rules` | LU.b and the wide-line spacing rules on every drawn cell, by layout/rules.py |
-| `make test` | the tests of the S11-to-Zin measurement, of the rule script and of the drive table |
+| `make test` | the tests of the S11-to-Zin measurement, the model and its bench, the rule script, the drive table and the plots' readers |
 | `make supply` | the whole supply current from 3.0 to 3.6 V at ff_hot (.dc) |
 | `make weights` | the inductance added per picofarad at each core node, at every corner |
 | `make crossings` | zin, wake and por_1us at the eight crossings of passive and transistor corners |
@@ -249,8 +273,12 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | layout/rules.py | LU.b and the wide-line spacing rules, measured on a GDS |
 | benches/*.sp | the testbenches |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
+| odenic/model.py | the impedance model and its noise, with a command line |
+| odenic/model_bench.py | the model bench: block simulations at the corner, the model's parameters and terms, and the comparison with the whole circuit |
+| doc/datasheet.md | the datasheet for the tile integrator |
+| doc/plot_*.py | the generators of the committed plots |
 | sweeps/ | the scratch configurations of the crossing corners and of the pre-layout bound, and the scripts that tabulate the sweeps |
-| tests/ | tests of the measurement, of the rule script and of the drive table, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
+| tests/ | tests of the measurement, the model and its bench, the rule script, the drive table and the plots' readers, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
 | doc/design_plan.md | the plan of the bias-set core |
 | doc/design_review.rst | the reviews of the plan and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |

@@ -5,6 +5,43 @@ bench and corner, and come from the schematic netlists except under "Drawn core"
 netlist is named. The notes under "First cut" concern the core with a single input device on
 the pad, which the bias-set core below replaced.
 
+## Model
+
+All figures in this section come from the model bench or from scratch decks built like it, at
+tt with the core extracted.
+
+### The model held the bias lines ideal
+
+The first block simulations drove the core alone, with REFF, VBT, VBP and EN_H from ideal
+sources at their operating-point levels. The lumped model then gave -34.4 nH against -37.4 nH,
+8% apart. The same whole circuit with those four lines held by ideal sources gives -31.8 nH, so
+the lines themselves move L. Held alone, VBP takes L to -32.2 nH, REFF to -35.1 nH and VBT to
+-38.7 nH. X reaches VBP through the cascode's gate capacitance and the bias cell's output
+impedance, and the cascode's current then adds capacitance at X. Fix: the block simulations now
+run the core in place, with the bias, input and power-down cells running and the pad held at its
+dc level, so every parameter carries the bias lines' response.
+
+### The return node's share had a phase
+
+With the bias lines running, a model that took the reference half's share of the pair's current
+at 1 MHz (0.905, real) gave -40.3 nH, 7.8% away. At 100 MHz that share is 0.884 with a lag of
+35 mrad, because the tail node and REFF take part of the signal current. Fix: the share and its
+lag are taken at 100 MHz, as a single pole. The model then gives -36.1 nH, 3.3% from the whole
+circuit, and the three-port admittance of the core measured in the same runs gives -37.3 nH,
+which shows the rest is the lumping.
+
+### Slips that the rows did not catch
+
+A circuit fault for the sign-off had to leave L or Re outside its window at every corner. The
+core is robust to most single slips, because the tail and not the pad sets the currents.
+Tried on the extracted core with the zin bench at the three corners: R2 drawn 5 um long instead
+of 0.5 um gave -56.3, -69.2 and -46.7 nH; one unit of MD drawn as M2 gave -39.6 to -44.2 nH; M2
+and MD drawn with 4 and 12 units, or 10 and 6, stayed inside the window at one corner or more;
+the tail MT at two thirds of its width gave -78.5 nH at ss_cold only; Rs drawn ten times longer
+gave -103, -73.5 and -189 nH; RL drawn 20 um long gave -86, -66.5 and -195 nH. RL carries the
+input half's current, so its length also sets the mirror's bias, and RL drawn 30 um long leaves
+L between -214 and -3650 nH at every corner. That slip is the planted fault load_length.
+
 ## Drawn core
 
 ### The extraction leaves out the gate's fringe

@@ -255,74 +255,80 @@ cell's sizes are in the design notes.
 ## Drive condition
 
 `make drive` runs the step bench through `signoff sim signoff/odenic.toml step --corner
-tt,ss_cold,ff_hot --at rsource=50,100,150,200,300,400,500,700,1000,1500,2000 --samples 0`, with
-the core extracted and the bias, input and power-down cells from their schematics. The parameter
-rsource is the port's source resistance, 50 ohm by default. Beside settle_ns and osc_pp_mv the
-bench prints pad_dc_v and i_supply_ma, the mean pad level and the mean supply current over the
-last 200 ns of the transient, where the pad really ends. `sweeps/drive.py` counts a point as
-stable where the step settles within 200 ns with at most 0.2 mV of oscillation, and where both
-the pad level and the supply current lie within 2% of their values at the same corner with the
-50-ohm source. The boundary of a corner is the largest source resistance up to which every point
-from 50 ohm is stable.
+tt,ss_cold,ff_hot --at rsource=50,60,70,80,90,100,125,150,200,300,500,1000,2000 --samples 0`,
+with the core extracted and the bias, input and power-down cells from their schematics. The
+parameter rsource is the port's source resistance, 50 ohm by default. Beside settle_ns and
+osc_pp_mv the bench prints pad_dc_v and i_supply_ma, the mean pad level and the mean supply
+current over the last 200 ns of the transient, where the pad really ends. `sweeps/drive.py`
+counts a point as stable where the step settles within 200 ns with at most 0.2 mV of
+oscillation, and where both the pad level and the supply current lie within 2% of their values
+at the same corner with the 50-ohm source. The boundary of a corner is the largest source
+resistance up to which every point from 50 ohm is stable.
 
 | corner | source (ohm) | settle_ns | osc_pp_mv | pad_dc_v | pad change | i_supply_ma | supply change | stable |
 |---|---|---|---|---|---|---|---|---|
 | tt | 50 | 1.212 | 5.88e-09 | 1.3271 | +0.00% | 4.522 | +0.00% | yes |
+| tt | 60 | 1.198 | 3.59e-09 | 1.3290 | +0.14% | 4.533 | +0.25% | yes |
+| tt | 70 | 1.311 | 9.07e-09 | 1.3310 | +0.29% | 4.545 | +0.52% | yes |
+| tt | 80 | 1.299 | 6.51e-09 | 1.3333 | +0.47% | 4.559 | +0.82% | yes |
+| tt | 90 | 1.41 | 1.6e-08 | 1.3359 | +0.66% | 4.574 | +1.16% | yes |
 | tt | 100 | 1.533 | 1.23e-09 | 1.3387 | +0.87% | 4.591 | +1.54% | yes |
+| tt | 125 | 1.832 | 5.62e-08 | 1.3476 | +1.54% | 4.645 | +2.72% | no: supply +2.72% |
 | tt | 150 | 7.51 | 1.24e-08 | 1.3601 | +2.49% | 4.719 | +4.36% | no: pad +2.49%, supply +4.36% |
 | tt | 200 | 10.69 | 2.66e-08 | 1.4055 | +5.91% | 4.979 | +10.11% | no: pad +5.91%, supply +10.11% |
 | tt | 300 | 7.908 | 1.96e-08 | 1.5613 | +17.65% | 5.702 | +26.10% | no: pad +17.65%, supply +26.10% |
-| tt | 400 | 7.194 | 1.06e-07 | 1.6670 | +25.61% | 6.003 | +32.75% | no: pad +25.61%, supply +32.75% |
 | tt | 500 | 5.677 | 9.08e-08 | 1.7334 | +30.62% | 6.112 | +35.17% | no: pad +30.62%, supply +35.17% |
-| tt | 700 | 2.748 | 9.43e-08 | 1.8179 | +36.98% | 6.188 | +36.84% | no: pad +36.98%, supply +36.84% |
 | tt | 1000 | 1.833 | 8.1e-08 | 1.8949 | +42.79% | 6.224 | +37.65% | no: pad +42.79%, supply +37.65% |
-| tt | 1500 | 1.246 | 8.14e-08 | 1.9663 | +48.17% | 6.238 | +37.96% | no: pad +48.17%, supply +37.96% |
 | tt | 2000 | 1.135 | 8.26e-08 | 2.0059 | +51.15% | 6.237 | +37.93% | no: pad +51.15%, supply +37.93% |
 | ss_cold | 50 | 1.173 | 8.18e-09 | 1.2781 | +0.00% | 2.934 | +0.00% | yes |
+| ss_cold | 60 | 1.166 | 8.11e-10 | 1.2677 | -0.81% | 2.878 | -1.92% | yes |
+| ss_cold | 70 | 1.166 | 5.69e-09 | 1.2564 | -1.70% | 2.818 | -3.98% | no: supply -3.98% |
+| ss_cold | 80 | 1.281 | 1.52e-08 | 1.2443 | -2.64% | 2.753 | -6.17% | no: pad -2.64%, supply -6.17% |
+| ss_cold | 90 | 1.285 | 8.86e-09 | 1.2312 | -3.67% | 2.685 | -8.49% | no: pad -3.67%, supply -8.49% |
 | ss_cold | 100 | 1.29 | 1.17e-08 | 1.2173 | -4.76% | 2.614 | -10.91% | no: pad -4.76%, supply -10.91% |
+| ss_cold | 125 | 1.295 | 1.45e-08 | 1.1789 | -7.76% | 2.430 | -17.18% | no: pad -7.76%, supply -17.18% |
 | ss_cold | 150 | 1.281 | 5.62e-09 | 1.1378 | -10.98% | 2.258 | -23.06% | no: pad -10.98%, supply -23.06% |
 | ss_cold | 200 | 1.643 | 2.18e-09 | 1.0610 | -16.99% | 2.017 | -31.27% | no: pad -16.99%, supply -31.27% |
 | ss_cold | 300 | 1.255 | 6.78e-10 | 0.9536 | -25.39% | 1.872 | -36.21% | no: pad -25.39%, supply -36.21% |
-| ss_cold | 400 | 1.251 | 5.29e-08 | 0.8827 | -30.94% | 1.859 | -36.66% | no: pad -30.94%, supply -36.66% |
 | ss_cold | 500 | 1.251 | 3.42e-08 | 0.8275 | -35.25% | 1.858 | -36.69% | no: pad -35.25%, supply -36.69% |
-| ss_cold | 700 | 1.255 | 2.69e-09 | 0.7451 | -41.70% | 1.858 | -36.70% | no: pad -41.70%, supply -36.70% |
 | ss_cold | 1000 | 1.273 | 1.54e-09 | 0.6625 | -48.16% | 1.858 | -36.70% | no: pad -48.16%, supply -36.70% |
-| ss_cold | 1500 | 1.282 | 4.93e-08 | 0.5799 | -54.63% | 1.858 | -36.69% | no: pad -54.63%, supply -36.69% |
 | ss_cold | 2000 | 1.126 | 1.16e-08 | 0.5303 | -58.51% | 1.858 | -36.69% | no: pad -58.51%, supply -36.69% |
 | ff_hot | 50 | 1.2 | 8.91e-10 | 1.3902 | +0.00% | 6.534 | +0.00% | yes |
+| ff_hot | 60 | 1.19 | 2.38e-09 | 1.4089 | +1.35% | 6.653 | +1.82% | yes |
+| ff_hot | 70 | 1.286 | 1.41e-08 | 1.4295 | +2.83% | 6.781 | +3.78% | no: pad +2.83%, supply +3.78% |
+| ff_hot | 80 | 1.398 | 1.08e-08 | 1.4520 | +4.45% | 6.917 | +5.86% | no: pad +4.45%, supply +5.86% |
+| ff_hot | 90 | 1.521 | 1.97e-08 | 1.4765 | +6.21% | 7.060 | +8.05% | no: pad +6.21%, supply +8.05% |
 | ff_hot | 100 | 1.688 | 4.22e-09 | 1.5027 | +8.09% | 7.207 | +10.29% | no: pad +8.09%, supply +10.29% |
+| ff_hot | 125 | 1.768 | 3.59e-09 | 1.5731 | +13.16% | 7.562 | +15.73% | no: pad +13.16%, supply +15.73% |
 | ff_hot | 150 | 1.793 | 1.15e-08 | 1.6442 | +18.27% | 7.857 | +20.25% | no: pad +18.27%, supply +20.25% |
 | ff_hot | 200 | 1.362 | 6.66e-08 | 1.7668 | +27.09% | 8.204 | +25.56% | no: pad +27.09%, supply +25.56% |
 | ff_hot | 300 | 1.374 | 5.68e-08 | 1.9321 | +38.98% | 8.381 | +28.26% | no: pad +38.98%, supply +28.26% |
-| ff_hot | 400 | 1.254 | 5.55e-08 | 2.0425 | +46.92% | 8.390 | +28.41% | no: pad +46.92%, supply +28.41% |
 | ff_hot | 500 | 0.7216 | 5.13e-08 | 2.1225 | +52.68% | 8.362 | +27.97% | no: pad +52.68%, supply +27.97% |
-| ff_hot | 700 | 1.683 | 4.23e-08 | 2.2286 | +60.31% | 8.280 | +26.71% | no: pad +60.31%, supply +26.71% |
 | ff_hot | 1000 | 1 | 3.65e-08 | 2.3192 | +66.82% | 8.169 | +25.02% | no: pad +66.82%, supply +25.02% |
-| ff_hot | 1500 | 0.9213 | 3.59e-08 | 2.3963 | +72.37% | 8.046 | +23.13% | no: pad +72.37%, supply +23.13% |
 | ff_hot | 2000 | 0.6381 | 3.67e-08 | 2.4370 | +75.30% | 7.970 | +21.97% | no: pad +75.30%, supply +21.97% |
 
 | corner | stable up to (ohm) | first failing (ohm) | reason |
 |---|---|---|---|
-| tt | 100 | 150 | pad +2.49%, supply +4.36% |
-| ss_cold | 50 | 100 | pad -4.76%, supply -10.91% |
-| ff_hot | 50 | 100 | pad +8.09%, supply +10.29% |
-| all | 50 | 100 | ss_cold: pad -4.76%, supply -10.91%; ff_hot: pad +8.09%, supply +10.29% |
+| tt | 100 | 125 | supply +2.72% |
+| ss_cold | 60 | 70 | supply -3.98% |
+| ff_hot | 60 | 70 | pad +2.83%, supply +3.78% |
+| all | 60 | 70 | ss_cold: supply -3.98%; ff_hot: pad +2.83%, supply +3.78% |
 
 Every point of the sweep settles within 11 ns with less than 1e-6 mV of oscillation, so the
-step's own figures would pass the whole sweep. The pad's dc level and the supply current fail
-first, at 150 ohm at tt and at 100 ohm at ss_cold and ff_hot. The input keeps its negative
-conductance at dc, so a larger source lets the pad run away from the port's level. At ss_cold
-the pad falls to 0.53 V at 2 kohm and the supply current drops by 37%. At tt and ff_hot the pad
-rises to 2.01 and 2.44 V and the supply current rises by 22 to 38%. With the 50-ohm source the
-pad ends at 1.278, 1.327 and 1.390 V at ss_cold, tt and ff_hot, against 1.32 V at the port after
-the step. The pad thus keeps its operating point only up to 50 ohm at ss_cold and ff_hot and up
-to 100 ohm at tt. The sweep has no point between 50 and 100 ohm, so the boundary of those two
-corners is not resolved further.
+step's own figures would pass the whole sweep. The supply current fails first, at 70 ohm at
+ss_cold and ff_hot and at 125 ohm at tt, and the pad's level follows. The input keeps its
+negative conductance at dc, so a larger source lets the pad run away from the port's level. At
+ss_cold the pad falls to 0.53 V at 2 kohm and the supply current drops by 37%. At tt and ff_hot
+the pad rises to 2.01 and 2.44 V and the supply current rises by 22 to 38%. With the 50-ohm
+source the pad ends at 1.278, 1.327 and 1.390 V at ss_cold, tt and ff_hot, against 1.32 V at the
+port after the step. The pad keeps its operating point up to 60 ohm at every locked corner and
+up to 100 ohm at tt.
 
 The same run also printed each point with the pad and REF at 1.17 and 1.43 V, from the row
-step_settle_vpad, and the table leaves those 66 runs out. One of them does not settle. At tt
-with 2 kohm and the pad at 1.43 V, settle_ns reads 3000 ns, because the transient ends flat at
-2.028 V, 3.6 mV from the operating point of 2.025 V that the bench takes as final.
+step_settle_vpad, and the table leaves those runs out. One of them does not settle. At tt with
+2 kohm and the pad at 1.43 V, settle_ns reads 3000 ns, because the transient ends flat at
+2.028 V, a few millivolts from the operating point that the bench takes as final. That point
+lies far outside the stable range found above.
 
 ## Noise
 
