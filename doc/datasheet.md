@@ -187,7 +187,7 @@ parasitic term is one short function.
 | term | equation | what it is |
 |---|---|---|
 | inverter | -K C | the load capacitance at L, mostly Cgs of M2 and wiring, with the cmim C |
-| return | K C Z_R/RL, less the part of the pair's current that the return node hands back | RL returns to the diode MD, not to a ground |
+| return | -K C Z_R/RL when the reference half returns all of the pair's current | RL returns to the diode MD of impedance Z_R, not to a ground |
 | bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | the capacitance between X and L |
 | node_x | -R_X^2 C_X | the capacitance at X |
 | loop_phase | -R_X/wp | the loop's excess phase, one pole at wp |
