@@ -22,7 +22,7 @@ def read_model(path):
 
 
 def main(run_folder, output, model_folder=None):
-    figure, (inductance_axis, resistance_axis) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
+    figure, (inductance_axis, resistance_axis) = plt.subplots(2, 1, figsize=(5.5, 5.4), sharex=True)
     for number, corner in enumerate(CORNERS):
         frequency, reflection, reference = read_reflection(Path(run_folder) / corner / "zin.s1p")
         impedance = ip_impedance(frequency, reflection, reference)
@@ -40,7 +40,7 @@ def main(run_folder, output, model_folder=None):
     inductance_axis.set_ylabel("Im(Zin)/w (nH)")
     resistance_axis.set_ylabel("Re(Zin) (ohm)")
     resistance_axis.set_xlabel("frequency (MHz)")
-    inductance_axis.legend()
+    figure.legend(*inductance_axis.get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=9, frameon=False)
     for axis in (inductance_axis, resistance_axis):
         axis.grid(True, which="both", alpha=0.3)
     resistance_axis.set_xticks([20, 50, 100, 200, 300])
@@ -48,7 +48,7 @@ def main(run_folder, output, model_folder=None):
     resistance_axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     title = "zin bench, core extracted, other cells schematic"
     inductance_axis.set_title(title + (";\ndashed: model bench, same run" if model_folder else ""), fontsize=10)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output, dpi=90)
 
 

@@ -92,7 +92,7 @@ netlist (-65.6 nH with the pad at 1.43 V) but gives -91.3 nH with the gate fring
 `make headroom`, on the schematic dc point, shows the thin-oxide tail with 49 to 65 mV of
 saturation margin at the pad's low end, under the 100 mV target (pending). The tables are in doc/results.md.
 
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted](doc/zin.png)
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted, with the model bench of the same run dashed](doc/zin.png)
 
 `make levels` runs the zin bench at each locked corner with the pad and REF at seven levels from
 1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -51 and -31 nH

@@ -126,7 +126,11 @@ follows (project rows and `make levels`, zin bench, core extracted).
 | active power | tt, pad at 1.43 V | 14.77 mW | 15 mW |
 | whole supply current | ff_hot, 3.07 to 3.6 V | 9.7% deviation | 1%, missed |
 
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted](zin.png)
+Below 50 MHz the magnitude of Im(Zin)/w falls, to -29.6 nH at 20 MHz at tt, -37.2 nH at ss_cold
+and -25.4 nH at ff_hot (zin bench, core extracted), while Re(Zin) stays flat. The figure shows the
+model bench's curves of the same run dashed.
+
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model dashed](zin.png)
 
 ![L at 100 MHz against the pad's dc level at three supplies, make levels, zin bench, core extracted](levels.png)
 
@@ -223,7 +227,8 @@ The cmim carries about 3% of L, so the cell's inductance rests on device capacit
 model holds RL alone as the conductance at L, where the block simulation that drives L at tt
 finds 3.6% more from the devices' output conductance, and the model's |Re| reads 5% below the
 transistors'. Its excess phase and the return node's share are single poles fitted at 100 MHz,
-and its L(300)/L(50) reads about 6% above the transistors'.
+and its L(300)/L(50) reads about 6% above the transistors'. The model is flat below 50 MHz,
+where the whole circuit's |L| falls (Electrical characteristics), so it holds near 100 MHz only.
 
 `python3 -m odenic.model` evaluates the model from the command line.
 
@@ -248,8 +253,8 @@ power-down cells are not drawn yet.
 One cell sits under each patch, with its pad on the patch's feed and its REF on the tile's pad
 rail. Each cell draws about 4.4 mA from VDD when active at tt (2.8 to 6.4 mA over the corners),
 so the supply grid of a tile of N cells carries N times that, and all cells wake on EN together.
-Share EN among cells, but give each cell's pad its own bias tee from the rail, and keep the rail's
-impedance at the pad under 60 ohm at every frequency, dc included (Drive condition). REF is a gate
+Share EN among cells, but give each cell's pad its own bias tee from the rail, and drive each pad
+through 60 ohm or less, the boundary that the resistive sweep found (Drive condition). REF is a gate
 load and may be shared. Because the pad runs away from its level with a weak source, the tile
 must not leave a pad floating while its cell is enabled, and must drive no pad while VDD is off.
 
