@@ -172,8 +172,8 @@ block, referred to the open pad.
 
 The model's figure is an estimate from its equations with the channel's thermal noise at
 4kT (2/3) gm, and it covers only the devices that the model holds. Most of the noise comes from
-the bias cell and the tail, which the pair turns into differential noise through its imbalance,
-and from the REF filter's resistor.
+devices that the model does not hold, the bias cell, the tail and the other core devices, and the
+REF filter.
 
 ## Mismatch
 
