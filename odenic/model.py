@@ -177,14 +177,17 @@ def open_pad_noise(p, temperature, gamma=2 / 3, frequency=FREQUENCY):
         raise ParameterError(f"temperature = {temperature:g} C is below absolute zero")
     four_kt = 4 * BOLTZMANN * (temperature + 273.15)
     omega = 2 * np.pi * frequency
-    z_pad = 1 / (1j * omega * p.c_p) if p.c_p else math.inf
-    y_branch = 1 / (p.rs + z_pad) if p.c_p else 0
-    to_pad = z_pad / (p.rs + z_pad) if p.c_p else 1
-    y_open = node_x_admittance(omega, p) + y_branch
+    y_x = node_x_admittance(omega, p)
+    y_branch, to_pad, series_gain = 0, 1, 1
+    if p.c_p:
+        z_pad = 1 / (1j * omega * p.c_p)
+        y_branch = 1 / (p.rs + z_pad)
+        to_pad = z_pad / (p.rs + z_pad)
+        series_gain = z_pad / (1 / y_x + p.rs + z_pad)
+    y_open = y_x + y_branch
     pair_gain = (mirror_transconductance(omega, p) - 1j * omega * p.c_f) * pair_drive(omega, p) / load_admittance(omega, p)
     pair = pair_noise(p, gamma, four_kt) * abs(pair_gain / y_open * to_pad) ** 2
     mirror = four_kt * gamma * p.g2 * abs(to_pad / y_open) ** 2
-    series_gain = z_pad / (1 / node_x_admittance(omega, p) + p.rs + z_pad) if p.c_p else 1
     series = four_kt * p.rs * abs(series_gain) ** 2
     return math.sqrt(pair + mirror + series)
 

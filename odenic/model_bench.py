@@ -30,7 +30,8 @@ class BenchError(RuntimeError):
 
 
 class Bench:
-    def __init__(self, environment=os.environ, root=Path.cwd()):
+    def __init__(self, environment=os.environ, root=None):
+        root = Path.cwd() if root is None else root
         try:
             self.header = Path(environment["SIGNOFF_HEADER"])
             self.netlist = Path(environment["SIGNOFF_NETLIST"])

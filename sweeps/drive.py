@@ -1,12 +1,25 @@
 import argparse
 import sys
+import tomllib
+from pathlib import Path
 
 from figures import Failed, markdown, need, run_figures
 
 REFERENCE_OHM = 50
-SETTLE_NS = 200
-OSC_PP_MV = 0.2
 DRIFT = 0.02
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "odenic.limits.toml"
+
+
+def locked_max(row):
+    """The locked limit of a row of the specification, so that the sweep judges the step as sign-off does."""
+    rows = [entry for entry in tomllib.loads(LIMITS.read_text()).get("spec", []) if entry.get("name") == row]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise Failed(f"{LIMITS}: no single row {row} with a max")
+    return rows[0]["max"]
+
+
+SETTLE_NS = locked_max("step_settle")
+OSC_PP_MV = locked_max("step_osc")
 
 
 def change(value, reference):

@@ -69,7 +69,7 @@ Two circuit faults are planted in copies of the project by `signoff run`, and bo
 in the same CI run. In dead_startup the bias's start-up device never turns on, and the wake row
 fails at every corner. In load_length the load resistor RL is drawn 30 um long instead of
 10 um, which moves the model's RL, g2 and K, and the l_100m row fails at every corner, with L
-between -214 and -3650 nH.
+between -214 and -3650 nH (zin bench on the faulty copy, core extracted).
 
 The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
 in the same CI run: the kit's DRC deck finds no error, LVS matches, and its locked row, L at

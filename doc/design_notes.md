@@ -30,6 +30,13 @@ lag are taken at 100 MHz, as a single pole. The model then gives -36.1 nH, 3.3% 
 circuit, and the three-port admittance of the core measured in the same runs gives -37.3 nH,
 which shows the rest is the lumping.
 
+### The model bench saw the core alone
+
+The first model bench named only odenic_core as its cell, and the netlist that signoff handed it
+held that cell alone, so its decks failed on odenic_inbias. Fix: the bench lists the four leaf
+cells, so the core comes from its extraction and the other cells from whatever view signoff
+holds for them, which will be their extractions once they are drawn.
+
 ### Slips that the rows did not catch
 
 A circuit fault for the sign-off had to leave L or Re outside its window at every corner. The
