@@ -1,36 +1,14 @@
 odenic step: pad settling after a 20 mV step of the port
 
-.param vpad = 1.3
-.param refoffset = 0
+.include "$ROOT/benches/environment.sp"
 .param vstep = 0.02
 .param tevent = 200n
-.param rsource = 50
 .param tstop = {tevent + 3u}
 .csparam tevent = {tevent}
 .csparam tstop = {tstop}
-.include "$ROOT/cells/odenic.spice"
 
 * port with its step
 vport pin 0 dc {vpad + vstep} pwl(0 {vpad} {tevent} {vpad} {tevent + 1n} {vpad + vstep})
-rport pin pad {rsource} noisy=0
-
-* reference load
-lload pad load_q 120n
-rq load_q load_r 3.77 noisy=0
-rload load_r 0 500 noisy=0
-
-* pad bias rail
-vref ref 0 {vpad + refoffset}
-
-* supply and enable
-vvdd vdd 0 {vdd}
-ven en_drive 0 {ven}
-ren en_drive en 1k noisy=0
-
-xdut pad ref en vdd 0 odenic
-
-* the operating point starts from a running bias, so a dead bias cannot pass as final
-.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 .options reltol=1e-5 method=gear
 .save v(pad) i(vvdd)

@@ -1,36 +1,16 @@
 odenic wake: power-down and wake-up from EN at a steady supply
 
-.param vpad = 1.3
-.param refoffset = 0
-.param toff = 2u
-.param tevent = {toff + 20u}
+.include "$ROOT/benches/environment.sp"
+.param en_fall = 2u
+.param en_rise = {en_fall + 20u}
+.param tevent = {en_rise}
 .param tstop = {tevent + 3u}
 .csparam tevent = {tevent}
 .csparam tstop = {tstop}
 .csparam supply_level = {vdd}
-.include "$ROOT/cells/odenic.spice"
 
 * port
 vport pin 0 dc {vpad}
-rport pin pad 50 noisy=0
-
-* reference load
-lload pad load_q 120n
-rq load_q load_r 3.77 noisy=0
-rload load_r 0 500 noisy=0
-
-* pad bias rail
-vref ref 0 {vpad + refoffset}
-
-* supply and enable
-vvdd vdd 0 {vdd}
-ven en_drive 0 dc {ven} pwl(0 {ven} {toff} {ven} {toff + 1n} 0 {tevent} 0 {tevent + 1n} {ven})
-ren en_drive en 1k noisy=0
-
-xdut pad ref en vdd 0 odenic
-
-* the operating point starts from a running bias, so a dead bias cannot pass as final
-.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 .options reltol=1e-5 method=gear
 .save v(pad) i(vvdd) i(vport)

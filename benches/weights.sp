@@ -1,31 +1,10 @@
 odenic weights: inductance added per picofarad at each node of the core, at 100 MHz
 
-.param vpad = 1.3
-.param refoffset = 0
+.include "$ROOT/benches/environment.sp"
 .param probe = 10f
-.include "$ROOT/cells/odenic.spice"
 
 * port
 vport pin 0 dc {vpad} ac 1
-rport pin pad 50 noisy=0
-
-* reference load
-lload pad load_q 120n
-rq load_q load_r 3.77 noisy=0
-rload load_r 0 500 noisy=0
-
-* pad bias rail
-vref ref 0 {vpad + refoffset}
-
-* supply and enable
-vvdd vdd 0 {vdd}
-ven en_drive 0 {ven}
-ren en_drive en 1k noisy=0
-
-xdut pad ref en vdd 0 odenic
-
-* the operating point starts from a running bias, so a dead bias cannot pass as final
-.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 * probe capacitors to ground, switched in one at a time
 cprobe_l xdut.xcore.l 0 1e-21
@@ -60,7 +39,7 @@ set num_threads=1
 op
 ac lin 1 100meg 100meg
 let omega = 2 * pi * frequency
-let y_load = 1 / (503.77 + j(omega * 120n))
+let y_load = 1 / (load_series_resistance + j(omega * load_inductance))
 let l_base = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
 let l_100m_nh = l_base * 1e9
 print l_100m_nh
@@ -68,7 +47,7 @@ foreach node l x pad n2 ret s1 s1r t ts vbp reff x_l l_n2 l_ret l_s1 x_n2 x_s1 x
   alter cprobe_$node = $&probe
   ac lin 1 100meg 100meg
   let omega = 2 * pi * frequency
-  let y_load = 1 / (503.77 + j(omega * 120n))
+  let y_load = 1 / (load_series_resistance + j(omega * load_inductance))
   let l_probe = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
   let weight_{$node}_nh_per_pf = (l_probe - ac1.l_base) / probe * 1e-3
   print weight_{$node}_nh_per_pf

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from odenic import model
-from odenic.zin import R_LOAD, L_LOAD, q_resistance
+from odenic.environment import EnvironmentFileError, read_load, read_values
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^(\w+) = ({NUMBER})\s*$", re.M)
@@ -23,6 +23,7 @@ GAMMA = 2 / 3
 NODES = {"pad": "pad", "x": "xdut.x", "reff": "xdut.reff", "vbt": "xdut.vbt", "vbp": "xdut.vbp",
          "l": "xdut.xcore.l", "ret": "xdut.xcore.ret", "n2": "xdut.xcore.n2",
          "s1": "xdut.xcore.s1", "s1r": "xdut.xcore.s1r", "t": "xdut.xcore.t"}
+FIXTURE = ("vpad", "refoffset", "rsource", "en_resistance", "start_vn", "start_vp_below_vdd")
 
 
 class BenchError(RuntimeError):
@@ -41,8 +42,14 @@ class Bench:
             self.temperature = float(environment["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
-        self.vpad = float(environment.get("SIGNOFF_VPAD", 1.3))
-        self.vref = self.vpad + float(environment.get("SIGNOFF_REFOFFSET", 0))
+        try:
+            self.fixture = read_values(FIXTURE, root / "benches" / "environment.sp")
+            self.load = read_load(root / "benches" / "environment.sp")
+        except EnvironmentFileError as error:
+            raise BenchError(str(error)) from None
+        self.vpad = float(environment.get("SIGNOFF_VPAD", self.fixture["vpad"]))
+        self.vref = self.vpad + float(environment.get("SIGNOFF_REFOFFSET", self.fixture["refoffset"]))
+        self.rsource = float(environment.get("SIGNOFF_RSOURCE", self.fixture["rsource"]))
         self.top = root / "cells" / "odenic.spice"
         for path in (self.header, self.netlist, self.top):
             if not path.is_file():
@@ -62,18 +69,24 @@ class Bench:
             raise BenchError(f"{deck.name}: {line.strip()}; see {deck.with_suffix('.log')}")
         return text
 
+    def supplies(self):
+        """REF, VDD and EN through its resistor, the top cell, and the nodeset that starts the bias."""
+        return [f"vref ref 0 {self.vref}", f"vvdd vdd 0 {self.vdd}", f"ven en_drive 0 {self.ven}",
+                f"ren en_drive en {self.fixture['en_resistance']:.12g} noisy=0", "xdut pad ref en vdd 0 odenic",
+                f".nodeset v(xdut.xbias.vn)={self.fixture['start_vn']:.12g} "
+                f"v(xdut.xbias.vp)={self.vdd - self.fixture['start_vp_below_vdd']:.12g}"]
+
     def environment_deck(self):
         return "\n".join([
-            f"vport pin 0 dc {self.vpad} ac 1", "rport pin pad 50 noisy=0",
-            "lload pad load_q 120n", f"rq load_q load_r {q_resistance(L_LOAD):.6g} noisy=0", f"rload load_r 0 {R_LOAD:g} noisy=0",
-            f"vref ref 0 {self.vref}", f"vvdd vdd 0 {self.vdd}", f"ven en_drive 0 {self.ven}", "ren en_drive en 1k noisy=0",
-            "xdut pad ref en vdd 0 odenic",
-            f".nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={self.vdd - 1.1}"])
+            f"vport pin 0 dc {self.vpad} ac 1", f"rport pin pad {self.rsource:.12g} noisy=0",
+            f"lload pad load_q {self.load.inductance:.12g}", f"rq load_q load_r {self.load.q_resistance:.12g} noisy=0",
+            f"rload load_r 0 {self.load.resistance:.12g} noisy=0", *self.supplies()])
 
     def whole_circuit(self):
         """The operating point, the impedance at the pad and its noise, all in the reference environment."""
         operating_point = "\n".join(f"let op_{name} = v({node})\nprint op_{name}" for name, node in NODES.items())
-        load = f"let y_load = 1 / ({R_LOAD + q_resistance(L_LOAD):.6g} + j(2 * pi * frequency * {L_LOAD:g}))"
+        load = (f"let y_load = 1 / ({self.load.resistance + self.load.q_resistance:.12g}"
+                f" + j(2 * pi * frequency * {self.load.inductance:.12g}))")
         impedance = "\n".join([load, "let z_ip = 1 / (-i(vport) / v(pad) - y_load)"] + [
             f"let z_{label}_re = real(z_ip[{index}])\nlet z_{label}_im = imag(z_ip[{index}])\nprint z_{label}_re z_{label}_im"
             for label, index in (("50m", 0), ("100m", 50), ("300m", 250))])
@@ -91,9 +104,7 @@ class Bench:
 
     def core_in_place(self, point, name, drive, holds):
         """The core with its bias cells running and the pad held at its dc level; X, L, ret or n2 held or driven."""
-        body = [f"vpad pad 0 dc {point['pad']:.12g}", f"vref ref 0 {self.vref}", f"vvdd vdd 0 {self.vdd}",
-                f"ven en_drive 0 {self.ven}", "ren en_drive en 1k noisy=0", "xdut pad ref en vdd 0 odenic",
-                f".nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={self.vdd - 1.1}"]
+        body = [f"vpad pad 0 dc {point['pad']:.12g}", *self.supplies()]
         control = ["op", "ac dec 1 1meg 100meg"]
         for node in [drive, *holds]:
             body.append(f"vhold_{node} {NODES[node]} 0 dc {point[node]:.12g} ac {1 if node == drive else 0}")
@@ -143,7 +154,7 @@ class Bench:
         drive_ret = self.core_in_place(point, "drive_ret", "ret", ["x", "l"])
         p = parameters(ohms, c_pad, drive_x, drive_l, bridge, drive_ret)
         write_band(self.folder / "model_zin.txt", p)
-        return report(p, cmim, transistors, noise, self.cells, self.temperature)
+        return report(p, cmim, transistors, noise, self.cells, self.temperature, self.load, self.rsource)
 
 
 class Instance:
@@ -258,7 +269,7 @@ def noise_groups(parts, cells):
     return {group: math.sqrt(value) for group, value in groups.items()}
 
 
-def report(p, cmim, transistors, noise, cells, temperature):
+def report(p, cmim, transistors, noise, cells, temperature, load, rsource):
     terms = model.inductance_terms(p)
     l_model = sum(terms.values())
     z_transistors = transistors[100e6]
@@ -267,7 +278,7 @@ def report(p, cmim, transistors, noise, cells, temperature):
     results = model.figures(p)
     total, parts = noise
     y_ip = 1 / z_transistors
-    y_environment = 1 / 50 + 1 / (R_LOAD + q_resistance(L_LOAD) + 1j * OMEGA * L_LOAD)
+    y_environment = 1 / rsource + 1 / load.impedance(HIGH)
     open_gain = abs(1 + y_environment / y_ip)
     groups = noise_groups(parts, cells)
     modelled = math.sqrt(sum(groups.get(group, 0) ** 2 for group in ("pair", "mirror", "core_resistors")))

@@ -7,10 +7,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-R_LOAD = 500.0
-L_LOAD = 120e-9
-LOAD_Q = 20.0
-LOAD_Q_FREQUENCY = 100e6
+from odenic.environment import ENVIRONMENT, read_load
 
 # Frequencies scaled from GHz or MHz units miss round hertz by an ulp, so a
 # target this close outside the band is taken as the band edge.
@@ -25,10 +22,6 @@ class TouchstoneError(ValueError):
 
 class MeasurementError(ValueError):
     pass
-
-
-def q_resistance(inductance, q=LOAD_Q, frequency=LOAD_Q_FREQUENCY):
-    return 2 * math.pi * frequency * inductance / q
 
 
 def _declared_ports(path):
@@ -164,16 +157,11 @@ def pad_admittance(reflection, reference=50.0):
         return (1 - reflection) / (reference * (1 + reflection))
 
 
-def load_impedance(frequency, r_load=R_LOAD, l_load=L_LOAD, r_q=None):
-    if r_q is None:
-        r_q = q_resistance(l_load)
-    return r_load + r_q + 2j * np.pi * np.asarray(frequency) * l_load
-
-
-def ip_impedance(frequency, reflection, reference=50.0, r_load=R_LOAD, l_load=L_LOAD, r_q=None):
-    load = load_impedance(frequency, r_load, l_load, r_q)
+def ip_impedance(frequency, reflection, reference=50.0, load=None):
+    if load is None:
+        load = read_load()
     with np.errstate(divide="ignore", invalid="ignore"):
-        return 1 / (pad_admittance(reflection, reference) - 1 / load)
+        return 1 / (pad_admittance(reflection, reference) - 1 / load.impedance(np.asarray(frequency)))
 
 
 def impedance_at(frequency, impedance, target):
@@ -211,9 +199,10 @@ def figures(frequency, impedance):
     }
 
 
-def measure(path, port=None, r_load=R_LOAD, l_load=L_LOAD, r_q=None):
+def measure(path, port=None, environment=ENVIRONMENT):
+    load = read_load(environment)
     frequency, reflection, reference = read_reflection(path, port)
-    impedance = ip_impedance(frequency, reflection, reference, r_load, l_load, r_q)
+    impedance = ip_impedance(frequency, reflection, reference, load)
     try:
         return figures(frequency, impedance)
     except MeasurementError as error:
@@ -226,9 +215,11 @@ def main(argv=None):
         description="Print the impedance figures of the odenic pad from a Touchstone file.")
     parser.add_argument("file", help="Touchstone file of the pad in the reference environment")
     parser.add_argument("--port", type=int, help="port of the pad in a multi-port file")
+    parser.add_argument("--environment", default=ENVIRONMENT,
+                        help="bench environment that holds the reference load (default: benches/environment.sp)")
     arguments = parser.parse_args(argv)
     try:
-        results = measure(arguments.file, arguments.port)
+        results = measure(arguments.file, arguments.port, arguments.environment)
     except (ValueError, OSError) as error:
         print(f"odenic.zin: {error}", file=sys.stderr)
         return 1

@@ -240,6 +240,61 @@ def test_bench_needs_signoff_environment(tmp_path):
         model_bench.Bench(environment, ROOT)
 
 
+def bench_root(tmp_path, old="", new=""):
+    """A project root with the top cell and a copy of the bench environment, edited, and signoff's variables."""
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "cells" / "odenic.spice").write_text((ROOT / "cells" / "odenic.spice").read_text())
+    text = (ROOT / "benches" / "environment.sp").read_text()
+    assert text.count(old) == 1 or not old
+    (root / "benches" / "environment.sp").write_text(text.replace(old, new) if old else text)
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_VEN": "1.2", "SIGNOFF_TEMP": "27"}
+    return root, environment
+
+
+def test_bench_takes_the_environment_file(tmp_path):
+    root, environment = bench_root(tmp_path)
+    deck = model_bench.Bench(environment, root).environment_deck()
+    for line in ("vport pin 0 dc 1.3 ac 1", "rport pin pad 50 noisy=0", "lload pad load_q 1.2e-07",
+                 "rq load_q load_r 3.77 noisy=0", "rload load_r 0 500 noisy=0", "vref ref 0 1.3",
+                 "ren en_drive en 1000 noisy=0", ".nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)=2.2"):
+        assert line in deck.splitlines()
+
+
+@pytest.mark.parametrize("old, new, line", [
+    (".param load_inductance = 120n", ".param load_inductance = 150n", "lload pad load_q 1.5e-07"),
+    (".param load_resistance = 500", ".param load_resistance = 1k", "rload load_r 0 1000 noisy=0"),
+    (".param rsource = 50", ".param rsource = 75", "rport pin pad 75 noisy=0"),
+    (".param refoffset = 0", ".param refoffset = 0.02", "vref ref 0 1.32"),
+    (".param start_vn = 0.85", ".param start_vn = 0.9", ".nodeset v(xdut.xbias.vn)=0.9 v(xdut.xbias.vp)=2.2"),
+])
+def test_bench_follows_the_environment(tmp_path, old, new, line):
+    root, environment = bench_root(tmp_path, old, new)
+    assert line in model_bench.Bench(environment, root).environment_deck().splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param load_inductance = 120n", ".param load_inductance = 12On", "load_inductance: '12On' is not a number"),
+    (".param en_resistance = 1k", "", "no .param en_resistance"),
+    (".param start_vp_below_vdd = 1.1", ".param start_vp_below_vdd = {vdd / 3}", "start_vp_below_vdd: .* is not a number"),
+])
+def test_bench_refuses_a_bad_environment(tmp_path, old, new, message):
+    root, environment = bench_root(tmp_path, old, new)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.Bench(environment, root)
+
+
+def test_bench_needs_the_environment_file(tmp_path):
+    root, environment = bench_root(tmp_path)
+    (root / "benches" / "environment.sp").unlink()
+    with pytest.raises(model_bench.BenchError, match="environment.sp: the bench environment cannot be read"):
+        model_bench.Bench(environment, root)
+
+
 def test_failed_simulation_is_an_error(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n")
     (tmp_path / "cells.spice").write_text(NETLIST)

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from odenic.zin import (MeasurementError, TouchstoneError, impedance_at, ip_impedance, measure,
-                        q_resistance, read_reflection)
+from odenic.environment import ENVIRONMENT, EnvironmentFileError, read_load
+from odenic.zin import MeasurementError, TouchstoneError, impedance_at, ip_impedance, measure, read_reflection
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,8 +22,44 @@ def write_one_port(path, rows):
     return path
 
 
-def test_load_q_resistance():
-    assert q_resistance(120e-9) == pytest.approx(3.77, abs=0.005)
+def environment_with(tmp_path, old, new):
+    text = ENVIRONMENT.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "environment.sp"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_reference_load():
+    load = read_load()
+    assert load.inductance == pytest.approx(120e-9, rel=1e-12)
+    assert load.resistance == pytest.approx(500.0, rel=1e-12)
+    assert 2 * np.pi * 100e6 * load.inductance / load.q_resistance == pytest.approx(20.0, rel=1e-3)
+
+
+def test_load_follows_environment(tmp_path):
+    same = environment_with(tmp_path, ".param load_inductance = 120n", ".param load_inductance = 120n")
+    assert measure(CASES / "rlc_negative.s1p", environment=same) == measure(CASES / "rlc_negative.s1p")
+    doubled = environment_with(tmp_path, ".param load_inductance = 120n", ".param load_inductance = 240n")
+    moved = measure(CASES / "rlc_negative.s1p", environment=doubled)
+    assert abs(moved["l_100m_nh"] + 45.0) > 1.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param load_inductance = 120n", ".param load_inductance = 12On", "line .*load_inductance: '12On' is not a number"),
+    (".param load_resistance = 500", ".param load_resistance = {2 * 250}", "load_resistance: .* is not a number"),
+    (".param load_q_resistance = 3.77", "", "no .param load_q_resistance"),
+    (".param load_resistance = 500", ".param load_resistance = 500 =", "is not a .param NAME = VALUE line"),
+])
+def test_bad_environment_fails(tmp_path, old, new, message):
+    path = environment_with(tmp_path, old, new)
+    with pytest.raises(EnvironmentFileError, match=message):
+        measure(CASES / "rlc_negative.s1p", environment=path)
+
+
+def test_missing_environment_fails(tmp_path):
+    with pytest.raises(EnvironmentFileError, match="cannot be read"):
+        measure(CASES / "rlc_negative.s1p", environment=tmp_path / "environment.sp")
 
 
 @pytest.mark.parametrize("name, inductance_nh, resistance", [
@@ -130,3 +166,10 @@ def test_cli_bad(arguments):
     assert result.returncode != 0
     assert result.stdout == ""
     assert arguments[0] in result.stderr
+
+
+def test_cli_missing_environment(tmp_path):
+    result = run_cli(CASES / "rlc_negative.s1p", "--environment", tmp_path / "environment.sp")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "environment.sp: the bench environment cannot be read" in result.stderr
