@@ -33,37 +33,45 @@ capacitance only), and the bias, input and power-down cells from their xschem sc
 junction areas and estimated wire loads. Mismatch rows use fixed seeds. The last line of that
 run is SIGNOFF OPEN: the rows in `signoff/pending` are not met or not built yet.
 
+<!-- The block below is written by doc/results_table.py (make table) from the last sign-off run. Edit the generator, not the block. -->
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| inductance at 100 MHz | zin | -75 to -25 nH | -37.4 | -45.6 | -33.6 | met, core extracted |
-| inductance, 20 mismatch samples | zin | -75 to -25 nH | -41.0 to -35.4 | -52.8 to -42.7 | -35.8 to -32.2 | met, core extracted |
-| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.915 | 0.921 | 0.916 | met, core extracted |
-| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -168.4 | -192.2 | -157.2 | met, core extracted |
-| step settling to 1% | step | 200 ns | 1.21 | 1.17 | 1.20 | met, core extracted |
-| oscillation after the step | step | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, core extracted |
-| pad settling after wake-up | wake | 200 ns | 87.9 | 135.8 | 97.9 | met, core extracted |
-| oscillation after wake-up | wake | 0.2 mV | < 1e-8 | < 1e-8 | < 1e-8 | met, core extracted |
-| supply current within 2% after EN | wake | 250 ns | 63.2 | 107.8 | 75.9 | met, core extracted |
-| power-on, 1 us ramp | por_1us | 2 us | 0.11 | 0.03 | 0.18 | met, core extracted |
-| power-on, 100 us ramp | por_100us | 2 us | 5.83 | 0 | 13.36 | missed at tt and ff_hot, pending |
-| active power at 3.3 V, 27 C | wake | 15 mW | 14.42 | | | met, core extracted |
-| power-down current at ff_hot | wake | 1 uA | | | 0.005 | met, core extracted |
-| model against transistors, L at 100 MHz | model | 15% | 3.3% | 2.6% | 4.4% | met, model and core extracted |
-| noise at 100 MHz (stretch) | noise | 5 nV/rtHz | 8.43 | | | missed, stretch |
-| mismatch sigma of L (stretch) | zin | 5% | 4.1% | | | met, stretch |
+| inductance at 100 MHz, typical corner | zin | -75 to -25 nH | -52.7 |  |  | met, core extracted |
+| inductance at 100 MHz | zin | -75 to -25 nH | -52.7 | -63.7 | -47.7 | met, core extracted |
+| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.896 | 0.900 | 0.894 | met, core extracted |
+| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -167.7 | -191.0 | -156.8 | met, core extracted |
+| inductance, 20 mismatch samples | zin | -75 to -25 nH | -57.8 to -50.0 | -73.7 to -59.7 | -50.8 to -45.8 | met, core extracted |
+| step settling to 1% | step | at most 200 ns | 1.54 | 1.50 | 1.53 | met, core extracted |
+| oscillation after the step | step | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core extracted |
+| pad settling after wake-up | wake | at most 200 ns | 51.9 | 130.5 | 104.8 | met, core extracted |
+| oscillation after wake-up | wake | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core extracted |
+| supply current within 2% after EN | wake | at most 250 ns | 50.3 | 102.5 | 82.8 | met, core extracted |
+| power-on, 1 us ramp | por_1us | at most 2 us | 0.11 | 0.03 | 0.18 | met, core extracted |
+| power-on, 100 us ramp | por_100us | at most 2 us | 5.83 | 0.00 | 13.36 | missed at tt and ff_hot, pending, core extracted |
+| active power at 3.3 V, 27 C | wake | at most 15 mW | 14.42 |  |  | met, core extracted |
+| power-down current at ff_hot | wake | at most 1 uA |  |  | 0.006 | met, core extracted |
+| model against transistors, L at 100 MHz | model | at most 15% | 4.1 | 3.2 | 5.4 | met, core extracted |
+| noise at 100 MHz | noise | at most 5 nV/rtHz | 8.34 |  |  | missed, stretch, core extracted |
+| mismatch sigma of L over its mean | zin | at most 5% | 4.1 |  |  | met, stretch, core extracted |
+| inductance at 100 MHz on the core alone (odenic_core) | zin | -75 to -25 nH | -52.7 | -63.7 | -47.7 | met, core extracted |
 
-The project adds rows of its own, in the same run.
+The project adds rows of its own in the same run. Each shows its worst figure over the corners
+and the settings it runs at, the one with the least margin to its limit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -31.5 | ff_hot, 1.17 V | met, core extracted |
-| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -154.2 | ff_hot, 1.17 V | met, core extracted |
-| step, wake and pad settling at 1.17 V and 1.43 V | 200, 250, 200 ns | 1.20, 108.8, 135.6 | ss_cold | met, core extracted |
-| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -31.6 | ss_cold, 1.17 V | met, core extracted |
-| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -50.9 | ff_hot, 1.43 V | met, core extracted |
-| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | 15 mW | 14.77 | tt, 1.43 V | met, core extracted |
-| L and Re with REF 20 mV off the pad | as above | -32.9 nH, -154.8 ohm | ff_hot | met, core extracted |
-| supply current, largest deviation over 3.07 to 3.6 V | 1% | 9.67% | ff_hot, 1.43 V | missed, pending |
+| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -64.1 | ss_cold, pad 1.43 V | met, core extracted |
+| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -153.7 | ff_hot, pad 1.17 V | met, core extracted |
+| step settling with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 1.69 | ff_hot, pad 1.43 V | met, core extracted |
+| pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 131.4 | ss_cold, pad 1.17 V | met, core extracted |
+| supply current within 2% after EN with the pad and REF at 1.17 V and 1.43 V | at most 250 ns | 103.4 | ss_cold, pad 1.17 V | met, core extracted |
+| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -44.7 | ss_cold, VDD 3.6 V, pad 1.17 V | met, core extracted |
+| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -70.7 | ff_hot, VDD 3.0 V, pad 1.43 V | met, core extracted |
+| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | at most 15 mW | 14.77 | tt, pad 1.43 V | met, core extracted |
+| supply current, largest deviation over 3.07 to 3.6 V | at most 1% | 9.67 | ff_hot, pad 1.43 V | missed, pending, core extracted |
+| L with REF 20 mV off the pad | -75 to -25 nH | -66.1 | ss_cold, REF +20 mV | met, core extracted |
+| Re with REF 20 mV off the pad | -450 to -150 ohm | -154.4 | ff_hot, REF +20 mV | met, core extracted |
+<!-- End of the block written by doc/results_table.py. -->
 
 Two circuit faults are planted in copies of the project by `signoff run`, and both are caught
 in the same CI run. In dead_startup the bias's start-up device never turns on, and the wake row
