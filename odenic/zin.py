@@ -187,14 +187,17 @@ def inductance_at(frequency, impedance, target):
 
 
 def figures(frequency, impedance):
+    l_20m = inductance_at(frequency, impedance, 20e6)
     l_50m = inductance_at(frequency, impedance, 50e6)
     l_100m = inductance_at(frequency, impedance, 100e6)
     l_300m = inductance_at(frequency, impedance, 300e6)
-    if l_50m == 0:
-        raise MeasurementError("the inductance at 50 MHz is zero, so the ratio is undefined")
+    for name, value in (("50", l_50m), ("100", l_100m)):
+        if value == 0:
+            raise MeasurementError(f"the inductance at {name} MHz is zero, so a ratio is undefined")
     return {
         "l_100m_nh": l_100m * 1e9,
         "l_ratio_300_50": l_300m / l_50m,
+        "l_ratio_20_100": l_20m / l_100m,
         "re_100m_ohm": impedance_at(frequency, impedance, 100e6).real,
     }
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from odenic.environment import ENVIRONMENT, EnvironmentFileError, read_load
-from odenic.zin import MeasurementError, TouchstoneError, impedance_at, ip_impedance, measure, read_reflection
+from odenic.zin import MeasurementError, TouchstoneError, figures, impedance_at, ip_impedance, measure, read_reflection
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -75,7 +75,23 @@ def test_rlc_recovered(name, inductance_nh, resistance):
 def test_inductor_ratio():
     results = measure(CASES / "inductor.s1p")
     assert abs(results["l_ratio_300_50"] - 1) < 1e-3
+    assert abs(results["l_ratio_20_100"] - 1) < 1e-3
     assert results["l_100m_nh"] == pytest.approx(-45.0, rel=1e-3)
+
+
+def test_ratios_take_the_right_ends():
+    frequency = np.linspace(10e6, 1e9, 991)
+    inductance = -45e-9 * (1 + frequency / 1e9)
+    results = figures(frequency, -150 + 2j * np.pi * frequency * inductance)
+    assert results["l_ratio_20_100"] == pytest.approx(1.02 / 1.1, rel=1e-6)
+    assert results["l_ratio_300_50"] == pytest.approx(1.3 / 1.05, rel=1e-6)
+    assert results["l_100m_nh"] == pytest.approx(-49.5, rel=1e-6)
+
+
+def test_zero_inductance_at_100_mhz_fails():
+    frequency = np.linspace(10e6, 1e9, 991)
+    with pytest.raises(MeasurementError, match="100 MHz is zero"):
+        figures(frequency, -150 + 2j * np.pi * frequency * 1e-17 * (frequency - 100e6))
 
 
 def test_two_port_named():
@@ -137,7 +153,7 @@ def test_outside_range_fails(target):
 
 def test_narrow_file_fails(tmp_path):
     path = write_one_port(tmp_path / "narrow.s1p", ["4e7 0.1 0.1", "2e8 0.1 0.1"])
-    with pytest.raises(MeasurementError, match="300 MHz lies outside"):
+    with pytest.raises(MeasurementError, match="20 MHz lies outside"):
         measure(path)
 
 
@@ -150,10 +166,11 @@ def test_cli_good():
     result = run_cli(CASES / "rlc_negative_port2.s2p", "--port", "2")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["l_100m_nh", "l_ratio_300_50", "re_100m_ohm"]
+    assert [line.split(" = ")[0] for line in lines] == ["l_100m_nh", "l_ratio_300_50", "l_ratio_20_100", "re_100m_ohm"]
     values = [float(line.split(" = ")[1]) for line in lines]
     assert values[0] == pytest.approx(-45.0, rel=1e-3)
-    assert values[2] == pytest.approx(-200.0, rel=1e-3)
+    assert values[2] == pytest.approx(1.0, abs=2e-3)
+    assert values[3] == pytest.approx(-200.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("arguments", [
