@@ -33,9 +33,9 @@ set num_threads=1
 set core_nmos = ( m1 m1r )
 set core_lv_nmos = ( mt )
 set core_pmos = ( m2 m2c md )
-set bias_nmos = ( m1 m2 mnr )
+set bias_nmos = ( m1 m1c m2 m2c mbp mnr mnrc )
 set bias_lv_nmos = ( )
-set bias_pmos = ( m3 m4 m5 mpr )
+set bias_pmos = ( m3 m3c m4 m4c mbn m5 m5c mpr )
 
 op
 
