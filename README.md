@@ -126,10 +126,14 @@ constant-gm bias intends: L is -33.6 nH at ff_hot, -37.4 nH at tt and -45.6 nH a
 The load of the inverter is Cgs2, a trim capacitor of four minimum cap_cmim units and RL, an
 rppd. R2, RL and the bias resistor Rb are all rppd.
 
-The bias is a beta multiplier with an rppd Rb, degenerated pMOS mirrors for matching, and a
-start-up branch whose kick device turns off once the loop runs. VBT is a thin-oxide diode at
-the tail's length, decoupled by a cmim so that the tail does not follow the pad at RF. VBP is a
-replica of M2C under an rppd drop from VDD, so n2 follows VDD. M2C sits in the VDD well and no
+The bias is a constant-gm beta multiplier with an rppd Rb and wide-swing cascodes on thick
+oxide, whose gate lines come from branches of their own, so the currents that leave it do not
+follow VDD. A start-up branch kicks the loop and its cascode gates, and its kick devices carry
+no current once the loop runs (startup bench). VBT is a thin-oxide diode at the tail's length,
+fed by twelve cascoded loop units through a 1 kohm rppd, and decoupled by a cmim in the core so
+that the tail does not follow the pad at RF. VBP is a replica of M2C at its current density
+under an rppd drop from VDD, fed by four cascoded loop units and decoupled to VDD, so n2 sits a
+fixed drop below VDD. M2C sits in the VDD well and no
 core device has a well of its own.
 
 In power-down the tail switch MEN opens the pair's current path, L, ret and n2 go to VDD, VBT

@@ -172,21 +172,71 @@ supplies (headroom sweep). The drop grows with the loop current, as M2's saturat
 ### Supply sensitivity of the whole current
 
 The supply bench gives the largest deviation of the whole supply current from its 3.6 V value
-over 3.07 to 3.6 V. The tail and I2 follow the beta multiplier, so its current's dependence on
-VDD returns about twice in I2 through VSG2 = VSG(MD) + I1 RL.
+over 3.07 to 3.6 V. With the first bias the tail and I2 followed the beta multiplier, whose
+1 um mirrors moved with VDD, and that dependence returned about twice in I2 through
+VSG2 = VSG(MD) + I1 RL. Three attempts on that bias are kept for the record.
 
 | attempt | change | supply figure at ff_hot | cost |
 |---|---|---|---|
 | 1 | beta multiplier mirrors at 2 um, the VBP drop from a pMOS diode | 5.6% (sign-off run) | wake 148 to 168 ns, the ss_cold mismatch set out to -84.7 nH |
-| 2 | the final core with a cascode on the beta multiplier's M2 and a stacked diode | 2.8 to 3.2% | 31% at ss_cold, where the stack runs out of headroom at 3.0 V, and -75.4 nH there |
-| 3 | the final core, 1 um mirrors with rppd degeneration | 9.1 to 9.6% | none, taken |
+| 2 | a cascode on the beta multiplier's M2 and a stacked diode | 2.8 to 3.2% | 31% at ss_cold, where the stack runs out of headroom at 3.0 V |
+| 3 | 1 um mirrors with rppd degeneration | 9.1 to 9.6% | none, taken until the bias below |
 
-A fourth try put the cascode gate one rppd drop above vn instead of one VGS. It gave 2.7% at
-ff_hot and 35% at ss_cold, where by hand calculation the stack leaves M2 of the beta multiplier
-about 0.13 V at 3.07 V, and was not taken. None reaches 1%, so supply_flat and por_100us stay
-pending. Attempts 1, 2 and 4 were measured before the bench kept its 3.07 V point, which reads
-about 0.2 points low. A supply-independent reference for the tail, a cascoded beta multiplier with its own
-headroom at 3.0 V and ss_cold, is the open lever.
+The bias described under "Supply-independent bias" replaced it and gives 1.01 to 1.05% at tt,
+1.08 to 1.17% at ss_cold and 1.20 to 1.51% at ff_hot (supply bench, pad at 1.17, 1.3 and
+1.43 V, core extracted, bias schematic). The rest comes mostly from the core. With the bias's
+outputs held ideal in a scratch deck (a fixed current into MBT and MENB, VBP at a fixed drop
+below VDD) the same runs give 0.82 to 0.86% at tt, 0.81 to 0.89% at ss_cold and 1.01 to 1.32%
+at ff_hot. M1 and M1R have their drains on L and the return node, which follow VDD, so their
+drain-induced threshold shift lifts the tail node t by about 10 mV from 3.07 to 3.6 V, and the
+thin-oxide tail MT, 0.16 V above its saturation voltage, passes 1.3% more current (tt, core
+schematic). supply_flat stays pending, and por_100us is met.
+
+## Supply-independent bias
+
+Figures in this section come from the benches named, with the core extracted and the bias
+from its schematic, unless a scratch deck is named.
+
+### A kick into vn that the cascodes blocked
+
+The first cascoded loop kept the old start-up, a kick from vp into vn and a sense on vn. The
+nMOS cascodes M1C and M2C were off at wake-up, because vcn comes from MBN and vp had barely
+moved, so vn rose on the kick alone with no current in M1, the sense stopped the kick, and the
+bias took 1.8 us at tt and never settled at ss_cold (wake bench). Sensing vcn instead let the
+kick drive vn to 1.5 V while M1C was still off, and the supply current overshot 2.6 times. Fix:
+the kick MSU now feeds vp into vcn, a second kick device MSUP pulls vcp to VSS, and MSS senses
+vn, which then carries M1's current.
+
+### Degenerated mirrors slowed the wake-up
+
+With wide-swing cascodes, 0.26 V of rppd degeneration on M3, M4, M5 and MBN fits at ss and
+-40 C, but the degenerated mirror's transconductance, about 1/R3, slowed the vp node. With M1 at
+16/2 um, wake_settle read 222 to 271 ns with the degeneration and 207 to 233 ns without it
+(wake bench, three corners, 200 ns limit). The mirrors are 8/2 um without degeneration.
+
+### A stronger pair for matching slowed the wake-up
+
+M1 and M2 at W/L 8 (16/2 and 64/2 um) lifted I Rb from 65 to 107 mV at tt and brought l_sigma
+from 5.0 to 3.8% at tt and 4.8% at ss_cold (zin bench, 30 samples). The loop then settled more
+slowly, and wake_settle read 197 to 219 ns, against 174 to 190 ns with M1 at 32/1 um. A smaller
+start-up sense gave 199 to 211 ns, and doubling the cascode gate branches gave an overshoot and
+214 to 261 ns. Not taken, so M1 stays 32/1 um and l_sigma sits at the stretch limit.
+
+### A longer tail filter slowed the wake-up
+
+The filter resistor RF between MBT and VBT sets the bias's noise at the pad. At 1 kohm the bias
+gives 2.3 nV/rtHz of the 7.3 nV/rtHz at the open pad (noise bench, tt, scratch copy of the
+bench with the device terms). At 2 and 3 kohm it gave 1.9 and 1.7 nV/rtHz, but the wake bench
+read 178 to 237 ns and 219 to 320 ns. RF stays 1 kohm.
+
+### The VBP sink has no room at hot corners and 3.0 V
+
+VBP sits at n2 - VSG(M2C), so the core sets its level once M2's VSD is chosen. At ff_hot and at
+ss MOS with bcs passives and 85 C, both at 3.0 V, VBP is about 0.4 and 0.23 V, and the
+cascoded sink MNR and MNRC needs about 0.55 V. MNRC has -103 and -261 mV of saturation margin
+there and MNR 20 mV at the second (make headroom), while M2 and M2C themselves have 22 and
+33 mV at 3.0 V and 1.43 V. Not mended in the bias. The rescaled core, with I2 near 1 mA and a
+lower saturation voltage of M2, raises VBP.
 
 ## First cut
 

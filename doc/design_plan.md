@@ -46,19 +46,46 @@ bias tee's drop and I2 Rs (28 mV at tt with Rs = 10 ohm). The nominal level is 1
 | C | cmim trim at L | four units of 1.15 x 1.15 um (drawn), 2 x 2 um in the plan |
 
 M1's drain goes to L directly and M1R's to ret, with no nMOS cascode, so that the tail keeps
-its headroom. The bias cell is a beta multiplier with an rppd Rb. It feeds the tail's
-reference diode MBT (thin oxide, the tail's length) through twelve units of M5, and the VBP
-generator, a replica of M2C at its current density under an rppd drop of about 1.1 V from VDD,
-whose sink MNR is a thick-oxide mirror of the beta multiplier's vn. The drop grows with the
-loop current as M2's saturation voltage does. M2C shares the VDD well, so no separate well
-needs an estimate of its capacitance to the substrate.
+its headroom. M2C shares the VDD well, so no separate well needs an estimate of its capacitance
+to the substrate.
+
+## Bias
+
+The bias cell is a constant-gm beta multiplier with an rppd Rb, so each transconductance
+follows 1/Rb like R2 and RL. Every branch that sets a current is cascoded on thick oxide, so
+the currents that leave the cell do not follow VDD.
+
+| device | role | size |
+|---|---|---|
+| M1, M2 | sg13_hv_nmos pair of the loop, 1:4 | 32/1 and 128/1 um |
+| RB | rppd, sets gm = 1/Rb | 1/11.5 um, 3 kohm |
+| M3, M4 | sg13_hv_pmos loop mirror | 8/2 um |
+| M1C, M2C, M3C, M4C | wide-swing cascodes | 32/1, 128/1, 8/1 and 8/1 um |
+| MBN, MCN, RCN | vcn branch, M1's drain at I RCN (0.29 V at tt) | 8/2, 32/1 um and 13.5 kohm |
+| MBP, MCP, RCP | vcp branch, M3's drain 0.6 V below VDD at tt | 32/1, 8/1 um and 23 kohm |
+| M5, M5C | twelve loop units into MBT | 96/2 and 96/1 um |
+| MBT, MENB | tail reference diode and its switch | 54/0.9 um (thin oxide), 36/0.45 um |
+| RF | rppd between MBT and VBT, a pole near 12 MHz with CT | 1/4 um, 1 kohm |
+| MNR, MNRC | four loop units, the VBP sink | 128/1 and 128/1 um |
+| RP, MPR | VBP = VDD - I RP - VSG(MPR), MPR at M2C's current density | 8.8 kohm, 4.4/0.45 um |
+| CBP | cap_cmim from VBP to VDD | 18 x 18 um, 0.5 pF |
+| MSP, MSS, MSU, MSUP | start-up: pull-up, sense on vn, kick from vp into vcn, kick of vcp | 0.3/12, 16/1, 8/0.45 and 1/1 um |
+
+One unit carries the loop current, 21.5 uA at tt, 16 uA at ss_cold and 28.4 uA at ff_hot
+(3.3, 3.0 and 3.6 V). The tail reference takes twelve units and the VBP sink four, so the
+rescaled core changes only the unit counts of M5 with M5C and of MNR with MNRC, with MBT, MENB
+and MPR scaled to the same densities. MPR is four fingers of 1.1 um, one per sink unit. The
+cascode gate lines vcn and vcp come from their own branches, replicas of M1C and M3C on an rppd
+drop, so each mirror device keeps its drain at a fixed distance above its saturation voltage.
+n2 sits I RP below VDD, and with I independent of VDD so is M2's VSD. The start-up pulls vcp
+low and feeds vp into vcn until vn carries current, and its kick devices then carry less than
+1e-5 of the loop current at every corner (startup bench).
 
 ## Currents and power
 
-At tt and 3.3 V (operating point of the zin bench with the pad at 1.3 V) the tail carries
-1.27 mA, M1 0.67 mA, M2 2.61 mA, the beta multiplier 24 uA a side, M5 0.28 mA and MNR 0.13 mA.
-The whole supply is 4.35 mA, 14.4 mW in the wake bench, and 13.9 to 14.7 mW over the pad's
-tolerance. X sits 28 mV above REF.
+At tt and 3.3 V (operating point with the pad at 1.3 V, core schematic) the tail carries
+1.17 mA, M2 2.2 mA, the beta multiplier 21.5 uA in each of its four branches, M5 0.26 mA and
+MNR 86 uA. The wake bench gives 12.5 mW active power at tt (core extracted).
 
 ## Node levels and headroom
 
@@ -77,13 +104,16 @@ below -150 ohm.
 
 ## Wake budget
 
-EN reaches EN_H in under 10 ns. The beta multiplier starts from its kick device, then M5
-charges CT (about 12 pF with the tail's gates) to VBT. The pad's level does not move the tail,
-so the pad settles with the tail current. The wake bench gives 49 to 105 ns for the supply
-current and 74 to 133 ns for the pad at the three corners.
+EN reaches EN_H in under 10 ns. The beta multiplier starts from its kick devices, then M5
+charges CT (about 12 pF with the tail's gates) through RF to VBT, and MNR pulls VBP and CBP
+down from VDD. The pad's level does not move the tail, so the pad settles with the tail
+current. The wake bench gives 150 to 166 ns for the supply current and 174 to 190 ns for the
+pad at the three corners (core extracted).
 
 ## Supply
 
-The tail and I2 come from the beta multiplier, whose current moves with VDD through
-channel-length modulation in its 1 um mirrors. The supply bench gives 9.1 to 9.6% from 3.07 to
-3.6 V at ff_hot, against the 1% of the plan. This is open.
+The tail and I2 come from the cascoded beta multiplier, and VBP holds M2's VSD. The supply
+bench gives 1.01 to 1.05% at tt, 1.08 to 1.17% at ss_cold and 1.20 to 1.51% at ff_hot from
+3.07 to 3.6 V (pad at 1.17 to 1.43 V, core extracted), against the 1% of the plan. With the
+bias's outputs held ideal the core alone gives 0.81 to 1.32% of the whole current, because the
+pair's drains follow VDD and lift the tail node (design notes). The 100 us power-on row is met.
