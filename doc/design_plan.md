@@ -225,6 +225,38 @@ found 0.84 to 1.22 ns over its worst points. C_T charges through the pair at wak
 L's fall of about 1.3 V into VBT (27 mV in the review's deck), which MBT restores in a few ns, and
 VBN's follower charges its decoupling within the bias's own start.
 
+## Bias
+
+The bias cell is a constant-gm beta multiplier with an rppd Rb, so each transconductance
+follows 1/Rb like R2 and RL. Every branch that sets a current is cascoded on thick oxide, so
+the currents that leave the cell do not follow VDD.
+
+| device | role | size |
+|---|---|---|
+| M1, M2 | sg13_hv_nmos pair of the loop, 1:4 | 32/1 and 128/1 um |
+| RB | rppd, sets gm = 1/Rb | 1/11.5 um, 3 kohm |
+| M3, M4 | sg13_hv_pmos loop mirror | 8/2 um |
+| M1C, M2C, M3C, M4C | wide-swing cascodes | 32/1, 128/1, 8/1 and 8/1 um |
+| MBN, MCN, RCN | vcn branch, M1's drain at I RCN (0.29 V at tt) | 8/2, 32/1 um and 13.5 kohm |
+| MBP, MCP, RCP | vcp branch, M3's drain 0.6 V below VDD at tt | 32/1, 8/1 um and 23 kohm |
+| M5, M5C | twelve loop units into MBT | 96/2 and 96/1 um |
+| MBT, MENB | tail reference diode and its switch | 54/0.9 um (thin oxide), 36/0.45 um |
+| RF | rppd between MBT and VBT, a pole near 12 MHz with CT | 1/4 um, 1 kohm |
+| MNR, MNRC | four loop units, the VBP sink | 128/1 and 128/1 um |
+| RP, MPR | VBP = VDD - I RP - VSG(MPR), MPR at M2C's current density | 8.8 kohm, 4.4/0.45 um |
+| CBP | cap_cmim from VBP to VDD | 18 x 18 um, 0.5 pF |
+| MSP, MSS, MSU, MSUP | start-up: pull-up, sense on vn, kick from vp into vcn, kick of vcp | 0.3/12, 16/1, 8/0.45 and 1/1 um |
+
+One unit carries the loop current, 21.5 uA at tt, 16 uA at ss_cold and 28.4 uA at ff_hot
+(3.3, 3.0 and 3.6 V). The tail reference takes twelve units and the VBP sink four, so the
+rescaled core changes only the unit counts of M5 with M5C and of MNR with MNRC, with MBT, MENB
+and MPR scaled to the same densities. MPR is four fingers of 1.1 um, one per sink unit. The
+cascode gate lines vcn and vcp come from their own branches, replicas of M1C and M3C on an rppd
+drop, so each mirror device keeps its drain at a fixed distance above its saturation voltage.
+n2 sits I RP below VDD, and with I independent of VDD so is M2's VSD. The start-up pulls vcp
+low and feeds vp into vcn until vn carries current, and its kick devices then carry less than
+1e-5 of the loop current at every corner (startup bench).
+
 ## Netlist for sign-off
 
 The sign-off simulates Magic's extraction of the drawn core with the kit's default gate model
