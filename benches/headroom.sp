@@ -9,12 +9,12 @@ vport pin 0 dc {vpad}
 set num_threads=1
 
 * devices that must be saturated, by block and type
-set core_nmos = ( m1 m1r )
+set core_nmos = ( m1 m1r m1c m1rc )
 set core_lv_nmos = ( mt )
 set core_pmos = ( m2 m2c md )
-set bias_nmos = ( m1 m1c m2 m2c mbp mnr mnrc )
+set bias_nmos = ( m1 m1c m2 m2c mbp mnr mvf )
 set bias_lv_nmos = ( )
-set bias_pmos = ( m3 m3c m4 m4c mbn m5 m5c mpr )
+set bias_pmos = ( m3 m3c m4 m4c mbn m5 m5c mpr mvu mvuc mvpm mvpmc mvpo mvpoc mvpr mvprc mnf mbf )
 
 op
 

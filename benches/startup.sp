@@ -1,30 +1,9 @@
 odenic startup: current of the bias's kick devices against its reference current
 
-.param vpad = 1.3
-.param refoffset = 0
-.include "$ROOT/cells/odenic.spice"
+.include "$ROOT/benches/environment.sp"
 
 * port
 vport pin 0 dc {vpad}
-rport pin pad 50 noisy=0
-
-* reference load
-lload pad load_q 120n
-rq load_q load_r 3.77 noisy=0
-rload load_r 0 500 noisy=0
-
-* pad bias rail
-vref ref 0 {vpad + refoffset}
-
-* supply and enable
-vvdd vdd 0 {vdd}
-ven en_drive 0 {ven}
-ren en_drive en 1k noisy=0
-
-xdut pad ref en vdd 0 odenic
-
-* the operating point starts from a running bias, so a dead bias cannot pass as final
-.nodeset v(xdut.xbias.vn)=0.85 v(xdut.xbias.vp)={vdd - 1.1}
 
 .control
 set num_threads=1

@@ -207,46 +207,45 @@ C {lab_pin.sym} 1460 1000 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N 1460 450 1500 450 {}
 N 1500 450 1500 325 {}
 C {lab_pin.sym} 1460 450 0 1 {name=l24 sig_type=std_logic lab=vcp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 250 0 0 {name=M5
-w=96u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 250 0 0 {name=MVPO
+w=46u
 l=2u
-ng=24
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1940 250 0 1 {name=l25 sig_type=std_logic lab=VDD}
-T {twelve units of M3, 21.5 uA each at tt} 1990 210 0 0 0.2 0.2 {}
-N 1900 250 1880 250 {}
-N 1880 250 1880 175 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 400 0 0 {name=M5C
-w=96u
+T {mirror of MVPM, 0.58 of the tail reference, 0.15 mA into MBT} 1990 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1900 250 0 0 {name=l102 sig_type=std_logic lab=dcur}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 400 0 0 {name=MVPOC
+w=72u
 l=1u
-ng=24
+ng=18
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1940 400 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {twelve units of M3C, so VBT does not\nfollow VDD} 1990 360 0 0 0.2 0.2 {}
+T {cascode, so VBT does not follow VDD} 1990 360 0 0 0.2 0.2 {}
 N 1900 400 1880 400 {}
 N 1880 400 1880 325 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 550 0 0 {name=MBT
-w=54u
+w=213u
 l=0.9u
-ng=6
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1940 550 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {tail reference, same oxide and length\nas the tail, 0.26 mA sets 1.17 mA} 1990 510 0 0 0.2 0.2 {}
+T {tail reference at the tail's density, a third\nof MT so that Cgd of MT moves VBT little} 1990 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 700 0 0 {name=MENB
-w=36u
+w=160u
 l=0.45u
-ng=4
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1940 700 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {same drop as the tail switch} 1990 660 0 0 0.2 0.2 {}
+T {MEN's current density, so the two drops cancel} 1990 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 700 0 0 {name=l29 sig_type=std_logic lab=EN_H}
 N 1940 40 1940 220 {}
 C {lab_pin.sym} 1940 40 0 0 {name=l30 sig_type=std_logic lab=VDD}
@@ -257,18 +256,10 @@ N 1940 730 1940 1000 {}
 C {lab_pin.sym} 1940 1000 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 1900 550 1900 500 {}
 N 1900 500 1940 500 {}
-C {lab_pin.sym} 1940 455 0 1 {name=l32 sig_type=std_logic lab=tr}
 N 1940 455 2040 455 {}
 N 2040 455 2040 820 {}
-C {sg13g2_pr/rppd.sym} 2040 850 0 0 {name=RF
-w=1u
-l=4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-T {1 kohm with CT, a pole near 12 MHz\nthat filters MBT and M5 at 100 MHz} 2070 810 0 0 0.2 0.2 {}
+N 2040 820 2040 880 {}
+T {VBT straight from MBT, because a resistor here puts VBT's\ncorner into the band and undoes the core's neutralisation} 2070 810 0 0 0.2 0.2 {}
 N 2040 880 2040 1000 {}
 C {lab_pin.sym} 2040 1000 0 0 {name=l33 sig_type=std_logic lab=VBT}
 C {sg13g2_pr/cap_cpara.sym} 2160 850 0 0 {name=CVBT
@@ -298,28 +289,17 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2420 250 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {replica of M2C at its current density,\nso n2 sits I RP below VDD} 2470 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 550 0 0 {name=MNRC
-w=128u
-l=1u
-ng=32
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2420 550 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {four units of M1C} 2470 510 0 0 0.2 0.2 {}
-N 2380 550 2360 550 {}
-N 2360 550 2360 475 {}
+N 2420 520 2420 580 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=MNR
 w=128u
-l=1u
+l=3u
 ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2420 700 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {four units of M1, 21.5 uA each at tt} 2470 660 0 0 0.2 0.2 {}
-N 2380 700 2360 700 {}
-N 2360 700 2360 625 {}
+T {VBP sink, a mirror of MNX from the tail reference, so that VSD(M2) = I RP\ndoes not take the loop's temperature coefficient; 3 um long with no cascode,\nbecause M2C's body effect puts VBP at 0.55 V at ss, 85 C and 3.0 V} 2470 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 700 0 0 {name=l121 sig_type=std_logic lab=vnx}
 N 2420 40 2420 70 {}
 C {lab_pin.sym} 2420 40 0 0 {name=l39 sig_type=std_logic lab=VDD}
 N 2420 130 2420 220 {}
@@ -402,9 +382,9 @@ N 3820 550 2900 550 {}
 N 3860 520 3860 325 {}
 N 3860 580 3860 1000 {}
 C {lab_pin.sym} 3860 1000 0 0 {name=l53 sig_type=std_logic lab=VSS}
-N -40 175 3900 175 {}
+N -40 175 4300 175 {}
 C {lab_pin.sym} -40 175 0 0 {name=l54 sig_type=std_logic lab=vp}
-N -40 325 3900 325 {}
+N -40 325 4300 325 {}
 C {lab_pin.sym} -40 325 0 0 {name=l55 sig_type=std_logic lab=vcp}
 N -40 475 3900 475 {}
 C {lab_pin.sym} -40 475 0 0 {name=l56 sig_type=std_logic lab=vcn}
@@ -471,9 +451,268 @@ T {small, holds a dc level} 1990 1210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 1250 0 0 {name=l75 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 1940 1220 0 1 {name=l76 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1940 1280 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4320 250 0 0 {name=MNF
+w=16u
+l=2u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4340 250 0 1 {name=l90 sig_type=std_logic lab=VDD}
+T {two units of M3 for the VBN follower, with no cascode,\nbecause VBN sits 0.6 V below VDD at 3.0 V} 4390 210 0 0 0.2 0.2 {}
+N 4300 250 4280 250 {}
+N 4280 250 4280 175 {}
+N 4340 40 4340 220 {}
+C {lab_pin.sym} 4340 40 0 0 {name=l91 sig_type=std_logic lab=VDD}
+N 4340 370 4340 430 {}
+N 4340 280 4340 370 {}
+N 4340 430 4340 520 {}
+C {lab_pin.sym} 4340 470 0 1 {name=l93 sig_type=std_logic lab=VBN}
+N 4340 470 4460 470 {}
+N 4460 470 4460 520 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4320 550 0 0 {name=MBF
+w=40u
+l=0.45u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4300 550 0 0 {name=l94 sig_type=std_logic lab=REFF}
+C {lab_pin.sym} 4340 550 0 1 {name=l95 sig_type=std_logic lab=VBN}
+T {follower, VBN one VSG (about 850 mV) above REFF,\nits own well so the body does not follow VDD} 4390 590 0 0 0.2 0.2 {}
+N 4340 580 4340 1000 {}
+C {lab_pin.sym} 4340 1000 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4460 550 0 0 {name=CBN
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X}
+T {0.5 pF holds the cascodes' gate at RF} 4490 650 0 0 0.2 0.2 {}
+N 4460 580 4460 1000 {}
+C {lab_pin.sym} 4460 1000 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1250 0 0 {name=MND4
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 1250 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {holds VBN, so the pair's cascodes are off} 2470 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1250 0 0 {name=l99 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 2420 1220 0 1 {name=l100 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2420 1280 0 1 {name=l101 sig_type=std_logic lab=VSS}
+T {tail reference, one VGS of a thick-oxide nMOS over an rppd, nearly flat over\nprocess and temperature where the loop's current is not} 4780 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 250 0 0 {name=MVU
+w=8u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4820 250 0 1 {name=l103 sig_type=std_logic lab=VDD}
+T {one loop unit into the diode stack} 4870 210 0 0 0.2 0.2 {}
+N 4780 250 4760 250 {}
+N 4760 250 4760 175 {}
+N 4300 175 4760 175 {}
+N 4820 40 4820 220 {}
+C {lab_pin.sym} 4820 40 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 400 0 0 {name=MVUC
+w=8u
+l=1u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4820 400 0 1 {name=l105 sig_type=std_logic lab=VDD}
+N 4780 400 4760 400 {}
+N 4760 400 4760 325 {}
+N 4300 325 4760 325 {}
+N 4820 280 4820 370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 550 0 0 {name=MVD2
+w=32u
+l=1u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4820 550 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {two diodes at the loop's density,\ntwo VGS at vs2} 4870 530 0 0 0.2 0.2 {}
+N 4820 430 4820 520 {}
+N 4780 550 4760 550 {}
+N 4760 550 4760 480 {}
+N 4760 480 4820 480 {}
+C {lab_pin.sym} 4820 470 0 1 {name=l107 sig_type=std_logic lab=vs2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 700 0 0 {name=MVD1
+w=32u
+l=1u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4820 700 0 1 {name=l108 sig_type=std_logic lab=VSS}
+N 4820 580 4820 670 {}
+N 4780 700 4760 700 {}
+N 4760 700 4760 630 {}
+N 4760 630 4820 630 {}
+N 4820 730 4820 1000 {}
+C {lab_pin.sym} 4820 1000 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5280 550 0 0 {name=MVF
+w=64u
+l=2u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 5300 550 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5260 550 0 0 {name=l111 sig_type=std_logic lab=vs2}
+T {follower, one VGS across RVF, 2 um long\nso that its drain, which follows VDD, moves it little} 5350 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5300 700 0 0 {name=RVF
+w=1u
+l=7u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+T {1.8 kohm, 0.25 mA at tt} 5350 690 0 0 0.2 0.2 {}
+N 5300 580 5300 670 {}
+N 5300 730 5300 1000 {}
+C {lab_pin.sym} 5300 1000 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5280 250 0 0 {name=MVPM
+w=80u
+l=2u
+ng=20
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 5300 250 0 1 {name=l113 sig_type=std_logic lab=VDD}
+T {input of the tail mirror, 3.1 uA/um, a little above the loop units'\ndensity so that its cascode keeps its margin when hot} 5350 210 0 0 0.2 0.2 {}
+N 5300 40 5300 220 {}
+C {lab_pin.sym} 5300 40 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5280 400 0 0 {name=MVPMC
+w=124u
+l=1u
+ng=31
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 5300 400 0 1 {name=l115 sig_type=std_logic lab=VDD}
+N 5260 400 5240 400 {}
+N 5240 400 5240 325 {}
+N 4760 325 5240 325 {}
+N 5300 280 5300 370 {}
+N 5300 430 5300 520 {}
+C {lab_pin.sym} 5300 470 0 1 {name=l116 sig_type=std_logic lab=dcur}
+N 5260 250 5200 250 {}
+N 5200 250 5200 470 {}
+N 5200 470 5300 470 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 1250 0 0 {name=MVOFF
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2900 1250 0 1 {name=l117 sig_type=std_logic lab=VDD}
+T {holds dcur at VDD, so the tail mirror is off} 2950 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2860 1250 0 0 {name=l118 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 2900 1220 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2900 1280 0 1 {name=l120 sig_type=std_logic lab=dcur}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5760 250 0 0 {name=MVPR
+w=28u
+l=2u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 5780 250 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5740 250 0 0 {name=l123 sig_type=std_logic lab=dcur}
+T {0.34 of the tail reference for the VBP sink} 5830 210 0 0 0.2 0.2 {}
+N 5780 40 5780 220 {}
+C {lab_pin.sym} 5780 40 0 0 {name=l124 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5760 400 0 0 {name=MVPRC
+w=42u
+l=1u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 5780 400 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5740 400 0 0 {name=l126 sig_type=std_logic lab=vcp}
+N 5780 280 5780 370 {}
+N 5780 430 5780 520 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5760 550 0 0 {name=MNX
+w=128u
+l=3u
+ng=32
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 5780 550 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {diode for the VBP sink, MNR's size} 5830 530 0 0 0.2 0.2 {}
+N 5740 550 5720 550 {}
+N 5720 550 5720 480 {}
+N 5720 480 5780 480 {}
+C {lab_pin.sym} 5780 480 0 1 {name=l128 sig_type=std_logic lab=vnx}
+N 5780 580 5780 1000 {}
+C {lab_pin.sym} 5780 1000 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1250 0 0 {name=MND5
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3380 1250 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {holds vnx} 3430 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3340 1250 0 0 {name=l131 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3380 1220 0 1 {name=l132 sig_type=std_logic lab=vnx}
+C {lab_pin.sym} 3380 1280 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 250 0 0 {name=M5
+w=48u
+l=2u
+ng=12
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 250 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {six loop units into MBT, 0.13 mA at tt, so that the tail's\ntemperature coefficient lies between the loop's and the VGS/R branch's} 1690 100 0 0 0.2 0.2 {}
+N 1660 250 1640 250 {}
+N 1640 250 1640 175 {}
+N 1700 40 1700 220 {}
+C {lab_pin.sym} 1700 40 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=M5C
+w=48u
+l=1u
+ng=12
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 400 0 1 {name=l136 sig_type=std_logic lab=VDD}
+N 1660 400 1640 400 {}
+N 1640 400 1640 325 {}
+N 1700 280 1700 370 {}
+N 1700 430 1700 455 {}
+N 1700 455 1940 455 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 1250 0 0 {name=MND6
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3860 1250 0 1 {name=l137 sig_type=std_logic lab=VSS}
+T {holds vs2, so the follower MVF is off} 3910 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 1250 0 0 {name=l138 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3860 1220 0 1 {name=l139 sig_type=std_logic lab=vs2}
+C {lab_pin.sym} 3860 1280 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=EN_H}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=ENB_H}
-C {opin.sym} -400 120 0 0 {name=p3 lab=VBT}
-C {opin.sym} -400 160 0 0 {name=p4 lab=VBP}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=REFF}
+C {opin.sym} -400 160 0 0 {name=p4 lab=VBT}
+C {opin.sym} -400 200 0 0 {name=p5 lab=VBN}
+C {opin.sym} -400 240 0 0 {name=p6 lab=VBP}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 320 0 0 {name=p8 lab=VSS}

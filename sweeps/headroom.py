@@ -1,20 +1,35 @@
 import argparse
+import math
+import re
 import sys
+from pathlib import Path
 
-from figures import Failed, markdown, run_figures
+from figures import Failed, markdown
+
+MARGIN = re.compile(r"^margin_(\w+)_mv = (\S+)$", re.M)
 
 
-def margins(values, where):
-    found = {name[len("margin_"):-len("_mv")]: value for name, value in values.items()
-             if name.startswith("margin_") and name.endswith("_mv")}
+def margins(log, where):
+    """The margins that one run printed in its own log; signoff sim's summary line is cut short for this many figures."""
+    if not log.is_file():
+        raise Failed(f"{where}: no run log {log}")
+    found = {}
+    for name, value in MARGIN.findall(log.read_text()):
+        try:
+            number = float(value)
+        except ValueError:
+            raise Failed(f"{where}: margin_{name}_mv = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise Failed(f"{where}: margin_{name}_mv is not finite")
+        found[name] = number
     if not found:
-        raise Failed(f"{where}: no margin figure")
+        raise Failed(f"{where}: no margin figure in {log}")
     return found
 
 
 def main():
     parser = argparse.ArgumentParser(description="Saturation margins of the headroom bench from the logs of signoff sim")
-    parser.add_argument("folder", help="holds CORNER.log for each corner")
+    parser.add_argument("folder", help="holds the signoff sim output folder of each corner, CORNER/spec/headroom")
     parser.add_argument("--vdd", required=True, help="supply levels, with commas between them")
     parser.add_argument("--vpad", required=True, help="pad levels, with commas between them")
     parser.add_argument("corners", nargs="+")
@@ -25,8 +40,8 @@ def main():
             for vdd in args.vdd.split(","):
                 for vpad in args.vpad.split(","):
                     where = f"headroom {corner} vdd={vdd} vpad={vpad}"
-                    values = run_figures(f"{args.folder}/{corner}.log", "headroom", corner, vdd=vdd, vpad=vpad)
-                    cases.append(((corner, vdd, vpad), margins(values, where)))
+                    log = Path(args.folder) / corner / "spec" / "headroom" / f"{corner}_vdd_{vdd}_vpad_{vpad}" / "run.log"
+                    cases.append(((corner, vdd, vpad), margins(log, where)))
         devices = list(cases[0][1])
         for (corner, vdd, vpad), found in cases:
             if set(found) != set(devices):
