@@ -101,6 +101,29 @@ crossings: extracted
 	done; done
 	python3 sweeps/crossings.py build/sweeps/crossings --vpad $(VPAD_LEVELS) $(CROSSINGS)
 
+# The zin bench over the specification's ranges: tt, ss and ff with typical passives at every
+# temperature, supply and rail level, then the eight passive crossings at every rail level.
+RANGE_CONFIG := sweeps/range.toml
+RANGE_CORNERS := tt_typ ss_typ ff_typ
+RANGE_TEMP := -40,27,85
+RANGE_VDD := 3.0,3.3,3.6
+
+range: extracted
+	rm -rf build/sweeps/range
+	@set -e; mkdir -p build/sweeps/range; for corner in $(RANGE_CORNERS); do \
+	  log=build/sweeps/range/$$corner.log; \
+	  command="signoff sim $(RANGE_CONFIG) zin --corner $$corner --at temp=$(RANGE_TEMP) --at vdd=$(RANGE_VDD) \
+	    --at vpad=$(VPAD_LEVELS) --samples 0 -j $(SWEEP_CORES) --out build/sweeps/range/$$corner"; \
+	  echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP); \
+	done; for corner in $(CROSSINGS); do \
+	  log=build/sweeps/range/$$corner.log; \
+	  command="$(SIM) zin --corner $$corner --at vpad=$(VPAD_LEVELS) --samples 0 -j $(SWEEP_CORES) \
+	    --out build/sweeps/range/$$corner"; \
+	  echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP); \
+	done
+	python3 sweeps/range.py build/sweeps/range --limits signoff/odenic.limits.toml --temp=$(RANGE_TEMP) \
+	  --vdd $(RANGE_VDD) --vpad $(VPAD_LEVELS) --grid $(RANGE_CORNERS) --crossings $(CROSSINGS)
+
 headroom: extracted
 	rm -rf build/sweeps/headroom
 	@set -e; mkdir -p build/sweeps/headroom; for corner in $(LOCKED_CORNERS) $(CROSSINGS); do \

@@ -5,6 +5,84 @@ bench and corner, and come from the schematic netlists except under "Drawn core"
 netlist is named. The notes under "First cut" concern the core with a single input device on
 the pad, which the bias-set core below replaced.
 
+## Centred design point
+
+Figures in this section come from the benches named on the schematic netlists with estimated
+wire loads, unless a scratch deck is named. The scratch decks substituted device sizes into the
+product's netlists and measured L, Re(Zin) and the saturation margins as the zin and headroom
+benches do.
+
+### The first plan left the slow and cold corner at the limit
+
+The first version of the plan (a lead capacitor at the tail node, I2 at 1.24 mA, the
+constant-gm loop feeding the tail) gave L from -34.3 to -72.0 nH over the locked corners in its
+scratch decks. With the product's cascoded bias the same core gave -25.2 nH at ff_hot with the
+pad at 1.17 V and -78.3 nH at ss_cold with the pad at 1.43 V. Two causes act together. The
+reference environment holds the pad through 45.5 ohm, so X - REF = 45.5 ohm I2 - 0.090 VPAD, and
+with I2 at 0.73 mA at ss_cold the pad sat 62 mV below REF and M1 carried 0.25 of the tail's
+0.73 mA. The lead of the tail capacitor grows as G1/G1R, so it collapsed with the starved half,
+and L rose. The constant-gm loop's current, which falls by a third from tt to ss_cold, set both
+I2 and the tail. In a scratch deck with the tail held at its tt current at every corner, L read
+-43.0 nH at ss_cold and -44.2 nH at ff_hot. Fix: I2 is raised to about 1.8 mA at tt (MD 120 um
+against M2 160 um), and the tail's reference takes six loop units and a branch that puts one
+VGS of a thick-oxide nMOS across an rppd, which is nearly flat over process and temperature.
+Over the locked corners and the rail's ends L then reads -40.1 to -52.2 nH (zin bench).
+
+### The tail's reference from the VGS branch alone overcorrected
+
+With the tail and the VBP sink both fed from the VGS branch, L read -34.1 nH at ss_cold and
+-58.8 nH at ff_hot (scratch deck), the opposite order, because the pair's gm/ID rises when cold
+and falls when hot at a fixed current. Six loop units (0.13 mA of the 0.28 mA into MBT) put
+the tail's temperature coefficient between the two.
+
+### A resistor in VBT undid the neutralisation
+
+The bias's first cascoded version put 1 kohm (RF) between the reference diode MBT and VBT to
+filter the bias's noise. With CT that puts VBT's corner at 12 MHz, and CN, sized for VBT held
+by 1/gm of MBT, left L at 20 MHz at a fifth of L at 100 MHz (-8.8 nH at 10 MHz, scratch deck).
+Fix: VBT comes straight from MBT. The bias's share of the noise at the pad rises.
+
+### The tail reference stayed on in power-down
+
+The diode stack of the VGS branch kept its gate charge when EN fell, so its follower conducted
+from VDD through the small hold switch on its drain. The wake bench read 76 uA of power-down
+current at ss_cold and 24 uA at tt. Fix: MND6 holds the stack's node vs2 at VSS.
+
+### The VBP sink and the VBN follower had no room at the hot corners at 3.0 V
+
+M2C's body sits at VDD, so at ss MOS with bcs passives, 85 C and 3.0 V its VSG is 1.67 V and VBP
+falls to 0.55 V. The cascoded VBP sink MNR and MNRC kept 1 to 5 mV of margin there, and the
+VBN follower's cascode MNFC -366 mV, because VBN sits about 0.6 V below VDD at the rail's high
+end (make headroom). Removing both cascodes with the sink at 1 um took supply_flat to 1.25%
+(supply bench, ff_hot, 1.43 V). Fix: the VBP sink MNR and its diode MNX are 3 um long with no
+cascode, which keeps supply_flat at 0.57 to 0.70%, and the VBN follower's current source has no
+cascode, because the follower's VSG moves little with its current.
+
+### The tail mirror's cascodes shared the loop's gate line
+
+The VGS branch's pMOS mirror (MVPM, MVPO, MVPR) takes its cascode gate from vcp, which the loop
+sets for its own devices. The loop's current rises with temperature and the branch's does not,
+so with the mirror and the loop at one density the cascode MVPMC kept 48 mV at ff_hot and, with
+denser cascodes, the mirror devices fell to -52 mV at ss MOS with bcs passives and -40 C (make
+headroom). Fix: the mirror devices run at 3.1 uA/um and their cascodes at 2.0 uA/um, and every
+device keeps 106 mV or more over the worst-case set.
+
+### The supply moved the tail through its enable switch and the pair's drains
+
+With a perfect bias (scratch deck, the beta multiplier held at 3.3 V and VBP ideal) the core's
+current changed by 1.4% from 3.07 to 3.6 V, because MEN's 16 mV drop followed its gate drive,
+VDD, and the thin-oxide tail, near its threshold, followed that drop. MEN at 480 um and MENB at
+MEN's density brought it to 0.76 to 1.13%, the rest coming from the pair's drains, which follow
+VDD through L and ret and lift the tail node through the pair's output conductance. The
+cascodes M1C and M1RC brought the core to 0.15 to 0.25%, and the whole cell reads 0.57 to 0.70%
+(supply bench, three corners, both rail ends).
+
+### L follows the pair's balance
+
+A 20 mV offset between REF and the pad moves L from -42.1 to -30.8 or -57.6 nH at tt, and at
+ss_cold to -70.8 nH (zin bench, refoffset), because the lead of the tail capacitor follows the
+balance of the pair. The own rows at 20 mV hold, and the datasheet states the sensitivity.
+
 ## Model
 
 All figures in this section come from the model bench or from scratch decks built like it, at
@@ -227,7 +305,9 @@ start-up sense gave 199 to 211 ns, and doubling the cascode gate branches gave a
 The filter resistor RF between MBT and VBT sets the bias's noise at the pad. At 1 kohm the bias
 gives 2.3 nV/rtHz of the 7.3 nV/rtHz at the open pad (noise bench, tt, scratch copy of the
 bench with the device terms). At 2 and 3 kohm it gave 1.9 and 1.7 nV/rtHz, but the wake bench
-read 178 to 237 ns and 219 to 320 ns. RF stays 1 kohm.
+read 178 to 237 ns and 219 to 320 ns. RF stayed at 1 kohm until the centred core's
+neutralisation of the tail gate needed VBT straight from MBT, and it was then removed ("A
+resistor in VBT undid the neutralisation").
 
 ### The VBP sink has no room at hot corners and 3.0 V
 
@@ -235,8 +315,9 @@ VBP sits at n2 - VSG(M2C), so the core sets its level once M2's VSD is chosen. A
 ss MOS with bcs passives and 85 C, both at 3.0 V, VBP is about 0.4 and 0.23 V, and the
 cascoded sink MNR and MNRC needs about 0.55 V. MNRC has -103 and -261 mV of saturation margin
 there and MNR 20 mV at the second (make headroom), while M2 and M2C themselves have 22 and
-33 mV at 3.0 V and 1.43 V. Not mended in the bias. The rescaled core, with I2 near 1 mA and a
-lower saturation voltage of M2, raises VBP.
+33 mV at 3.0 V and 1.43 V. Not mended in the bias at the time. The centred core keeps VBP at
+0.55 V there, and the sink became one 3 um device with no cascode ("The VBP sink and the VBN
+follower had no room at the hot corners at 3.0 V").
 
 ## First cut
 
