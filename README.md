@@ -219,15 +219,69 @@ every frequency, dc included. The table is in doc/results.md.
 ## Model
 
 `odenic/model.py` gives Zin = -K (jwC + 1/RL) with K = (1 + g1 R2)/(g1 g2), solved on the
-nodes X, L and the return node, with the terms that the transistors add: the return diode, the
-capacitance bridging X and L, the capacitance at X, the loop's excess phase, and the pad's
-capacitance behind Rs. It also estimates the open pad's noise from M1, M2 and the resistors.
+nodes X, L, the return node and the pair's tail node t, with the terms that the transistors add.
+The pair is held as its two halves. The input half M1 drives L with G1 from its gate and n G1
+from its source, where n is its body factor, and the reference half M1R with G1R from its source.
+While t is still, the halves act in series and the pair drives L with g1' = g1/(1 + g1 R2). The
+cmim CLEAD holds t at RF, so the drive rises towards G1 and the reference half's share of the
+signal that reaches the return node falls. Three gate lines follow the nodes they sit on below
+their corners and set L at the band's low end. REFF follows t through M1R's Cgs against the REF
+filter, VBT follows t through MT's Cgd and L through CN against CT and MBT, and VBP follows n2
+through M2C's Cgs. Each line is held by its own conductance and capacitance, so the model follows
+the circuit from 20 to 300 MHz. It also estimates the open pad's noise from M1, M2 and the
+resistors.
+
 The model bench (`python3 -m odenic.model_bench`, bench model of signoff/odenic.toml) takes the
-parameters from block simulations at each corner, on the extracted core, and prints each
-parameter, each term of L, the model's L and the whole circuit's L. The model meets its row at
-every corner, 3.3%, 2.6% and 4.4% at tt, ss_cold and ff_hot against 15%. The largest terms at tt
-are K C at L (-16.7 nH) and the loop's excess phase (-7.9 nH), and the cmim carries 2.9% of L
-(model bench, core extracted). The datasheet has the whole table.
+parameters from block simulations of the core in place at each corner, with the bias cells
+running and the pad held at its dc level. X, L, the return node, t, REFF, VBT and VBP are each
+driven in turn with their neighbours held. It prints each parameter, each term of L at 100 MHz
+and at 20 MHz, the model's L and the whole circuit's L. The terms are added in the order below, so
+that each is the change of L when its parameters join those above it, and they sum to the model's
+L. The table comes from the model bench at the three locked corners on the schematic netlists,
+because the new core is not drawn yet.
+
+| term | first-order equation | parameters | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| inverter | -K C | C at L, all cmim at L included | -30.7 | -32.6 | -30.1 |
+| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -38.2 | -40.3 | -38.4 |
+| bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | C_f from X to L | -0.3 | -0.3 | -0.3 |
+| node_x | -R_X^2 C_X | C_X | -17.5 | -17.1 | -20.0 |
+| loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -34.4 | -35.4 | -36.0 |
+| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +81.8 | +76.3 | +88.7 |
+| reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -4.2 | -2.6 | -6.8 |
+| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | +1.9 | +1.5 | +2.9 |
+| cascode_gate | lengthens the loop's lag below VBP's corner | VBP's time constant | -0.5 | -0.3 | -1.1 |
+| pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.8 | -1.8 | -1.9 |
+| L at 100 MHz, model and whole circuit (nH) | | | -43.9, -43.0 | -52.7, -51.6 | -43.0, -42.1 |
+| error at 100 MHz, the model row (15% at most) | | | 2.1% | 2.0% | 2.1% |
+| L at 20 MHz, model and whole circuit (nH) | | | -45.2, -43.8 | -59.2, -57.6 | -41.3, -39.7 |
+| error at 20 MHz | | | 3.4% | 2.8% | 3.9% |
+| cmim share of L | | | 20.3% | 19.6% | 18.3% |
+
+The terms are in nH. The tail's lead takes 76 to 89 nH off at 100 MHz, and the return node, whose
+impedance is close to RL, adds about as much as K C. The three gate lines move L little at 100 MHz
+but much at 20 MHz, where the reference gate gives -20.0, -18.7 and -21.8 nH, the tail gate +19.1,
++12.8 and +27.0 nH and the cascode gate -4.0, -2.3 and -9.5 nH at tt, ss_cold and ff_hot. They
+nearly cancel, so a model that held only one of them would stray further at 20 MHz than one that
+held none. C at L holds 144 fF of cmim at tt (C1 to C4 to VSS and CN to VBT), 20% of L.
+
+The noise split of the same runs, referred to the open pad at 100 MHz, is below. The pair's
+cascodes M1C and M1RC count in the other core devices with the tail MT, MD, M2C and MEN, because
+the model leaves them out.
+
+| source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole circuit (.noise) | 11.3 | 9.9 | 12.8 |
+| other core devices | 7.6 | 6.6 | 8.6 |
+| bias cell | 6.4 | 5.7 | 7.2 |
+| M2 | 3.4 | 2.9 | 4.0 |
+| R2, RL and Rs | 2.9 | 2.6 | 3.3 |
+| M1 and M1R | 2.2 | 1.9 | 2.4 |
+| REF filter | 2.0 | 1.7 | 2.3 |
+| M1, M1R, M2, R2, RL and Rs together (.noise) | 5.0 | 4.3 | 5.7 |
+| the same devices, model estimate | 4.4 | 3.9 | 5.0 |
+
+The figures are in nV/rtHz (model bench, three corners, schematic).
 
     python3 -m odenic.model --g1 8e-3 --g2 8e-3 --r2 500 --c 0.55e-12 --rl 260
 

@@ -185,56 +185,74 @@ and the pair and the M2 and MD pair are drawn for matching (Layout).
 
 ## Impedance model
 
-`odenic/model.py` holds the inverter's impedance as a network of X, L and the return node. Each
-parasitic term is one short function.
+`odenic/model.py` holds the inverter's impedance as a network of X, L, the return node and the
+pair's tail node t, with the gate lines REFF, VBT and VBP each held by its own conductance and
+capacitance. Each parasitic term is one short function, and each term below is the change of L
+when its parameters join those above it.
 
-| term | equation | what it is |
+| term | first-order equation | what it is |
 |---|---|---|
-| inverter | -K C | the load capacitance at L, mostly Cgs of M2 and wiring, with the cmim C |
-| return | -K C Z_R/RL when the reference half returns all of the pair's current | RL returns to the diode MD of impedance Z_R, not to a ground |
+| inverter | -K C | the load capacitance at L, mostly Cgs of M2 and wiring, with the cmim C and CN |
+| return | -K C Z_R/RL with the reference half's dc share | RL returns to the diode MD of impedance Z_R, not to a ground |
 | bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | the capacitance between X and L |
 | node_x | -R_X^2 C_X | the capacitance at X |
-| loop_phase | -R_X/wp | the loop's excess phase, one pole at wp |
+| loop_phase | -R_X/wp | the lag of the pair's drains and of n2, one pole at wp |
+| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | the lead of CLEAD at the tail node t |
+| reference_gate | takes back part of the tail's lead | REFF follows t through M1R's Cgs against the REF filter |
+| tail_gate | adds to the tail's lead, less CN's charge | VBT follows t through MT's Cgd and L through CN against CT and MBT |
+| cascode_gate | lengthens the loop's lag below VBP's corner | VBP, M2C's gate, follows n2 |
 | pad | -(R_X - Rs)^2 C_P, and Rs in series | the pad's capacitance behind Rs |
+
+Here R_X = K/RL, G1 and n G1 are the input half's transconductances from its gate and its
+source, and G_R is the reference half's from its source while its gate follows t.
 
 The model bench, `python3 -m odenic.model_bench`, is a command bench of signoff/odenic.toml. At
 each corner it solves the whole circuit's operating point, simulates the core in place with its
-bias cells running and the pad held at its dc level, with X, L, ret and n2 held or driven in turn,
-measures R2, RL and Rs at the corner's sheet resistance and the pad's capacitance from the input
-network, and compares the model's L at 100 MHz with the whole circuit's (model bench, CI run).
+bias cells running and the pad held at its dc level, with X, L, the return node, t, REFF, VBT and
+VBP each driven in turn and their neighbours held, measures R2, RL and Rs at the corner's sheet
+resistance, every cmim at L and the pad's capacitance from the input network, and compares the
+model's L at 100 and 20 MHz with the whole circuit's. The figures below come from the model bench
+at the three locked corners on the schematic netlists, because the new core is not drawn yet.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| g1 (mS) | 2.36 | 2.10 | 2.53 |
-| g2 (mS) | 3.98 | 3.58 | 4.39 |
-| R2, RL, Rs (ohm) | 50.0, 665.6, 9.95 | 54.0, 724.6, 10.8 | 46.1, 606.3, 9.16 |
-| C at L, of which cmim (fF) | 140.3, 8.7 | 136.2, 9.5 | 145.2, 7.9 |
-| C_X, C_f, C_P (fF) | 122.2, 14.2, 31.7 | 112.1, 13.9, 34.7 | 144.0, 14.8, 28.7 |
-| 1/wp (ps) | 46.2 | 47.8 | 46.2 |
-| term inverter (nH) | -16.7 | -20.2 | -14.6 |
-| term return (nH) | -2.4 | -3.5 | -1.8 |
-| term bridge (nH) | -4.8 | -5.9 | -4.2 |
-| term node_x (nH) | -3.6 | -4.3 | -3.6 |
-| term loop_phase (nH) | -7.9 | -9.3 | -7.3 |
-| term pad (nH) | -0.8 | -1.2 | -0.6 |
-| L, model (nH) | -36.1 | -44.4 | -32.1 |
-| L, transistors (nH) | -37.4 | -45.6 | -33.6 |
-| error (%) | 3.3 | 2.6 | 4.4 |
-| Re at 100 MHz, model and transistors (ohm) | -160.5, -168.4 | -184.3, -192.3 | -148.8, -157.2 |
-| L(300)/L(50), model and transistors | 0.969, 0.915 | 0.965, 0.921 | 0.969, 0.916 |
+| g1', g2 (mS) | 2.62, 6.19 | 2.54, 6.03 | 2.66, 6.22 |
+| G1, n G1, G1R (mS) | 4.94, 6.00, 6.75 | 4.48, 5.43, 7.15 | 5.31, 6.47, 6.48 |
+| R2, RL, Rs (ohm) | 25.0, 218.4, 9.95 | 27.0, 237.5, 10.8 | 23.0, 199.4, 9.16 |
+| C at L, of which cmim (fF) | 497, 144 | 501, 158 | 498, 130 |
+| C_X, C_f, C_P (fF) | 293, 0.65, 31.7 | 303, 0.64, 34.7 | 292, 0.66, 28.7 |
+| tail node, conductance (mS) and capacitance (fF) | 0.53, 1730 | 0.57, 1869 | 0.50, 1590 |
+| 1/wp (ps) | 143 | 151 | 140 |
+| term inverter (nH) | -30.7 | -32.6 | -30.1 |
+| term return (nH) | -38.2 | -40.3 | -38.4 |
+| term bridge (nH) | -0.3 | -0.3 | -0.3 |
+| term node_x (nH) | -17.5 | -17.1 | -20.0 |
+| term loop_phase (nH) | -34.4 | -35.4 | -36.0 |
+| term tail (nH) | +81.8 | +76.3 | +88.7 |
+| term reference_gate (nH) | -4.2 | -2.6 | -6.8 |
+| term tail_gate (nH) | +1.9 | +1.5 | +2.9 |
+| term cascode_gate (nH) | -0.5 | -0.3 | -1.1 |
+| term pad (nH) | -1.8 | -1.8 | -1.9 |
+| L, model and transistors (nH) | -43.9, -43.0 | -52.7, -51.6 | -43.0, -42.1 |
+| error (%) | 2.1 | 2.0 | 2.1 |
+| L at 20 MHz, model and transistors (nH) | -45.2, -43.8 | -59.2, -57.6 | -41.3, -39.7 |
+| Re at 100 MHz, model and transistors (ohm) | -238.2, -236.7 | -232.2, -230.7 | -255.3, -253.9 |
+| L(300)/L(50), model and transistors | 0.901, 0.912 | 0.855, 0.859 | 0.932, 0.943 |
 
-The cmim carries about 3% of L, so the cell's inductance rests on device capacitance. The
-model holds RL alone as the conductance at L, where the block simulation that drives L at tt
-finds 3.6% more from the devices' output conductance, and the model's |Re| reads 5% below the
-transistors'. Its excess phase and the return node's share are single poles fitted at 100 MHz,
-and its L(300)/L(50) reads about 6% above the transistors'. The model is flat below 50 MHz,
-where the whole circuit's |L| falls (Electrical characteristics), so it holds near 100 MHz only.
+The cmim, C1 to C4 from L to VSS and CN from L to VBT, carries 18 to 20% of L. The gate lines
+move L little at 100 MHz, but at 20 MHz the reference gate gives -19 to -22 nH, the tail gate
++13 to +27 nH and the cascode gate -2 to -9 nH, and the model follows the transistors there within
+4%. The loop's excess phase, the reference half's drain lag and VBP's slow lag are single poles
+fitted at the corner.
 
 `python3 -m odenic.model` evaluates the model from the command line.
 
-    python3 -m odenic.model --g1 2.36e-3 --g2 3.98e-3 --r2 50 --c 140e-15 --rl 665.6 \
-        --c-x 122e-15 --c-f 14.2e-15 --c-p 31.7e-15 --rs 9.95 --tau-loop 46e-12 \
-        --r-return 244 --c-return 150e-15 --share 0.885 --tau-share 56e-12
+    python3 -m odenic.model --g1 2.80e-3 --g2 6.19e-3 --r2 25 --c 497e-15 --rl 218.4 \
+        --c-x 293e-15 --c-f 0.65e-15 --c-p 31.7e-15 --rs 9.95 --tau-loop 143e-12 \
+        --r-return 249 --c-return 224e-15 --split 0.471 --body 1.215 --g-tail 0.53e-3 \
+        --c-tail 1.73e-12 --tau-ref=-38e-12 --c-gs-ref 270e-15 --g-reff 0.91e-3 --c-reff 1.69e-12 \
+        --gm-tail 14.9e-3 --tau-tail 80e-12 --c-gd-tail 261e-15 --c-n 68.4e-15 --g-vbt 4.69e-3 \
+        --c-vbt 14.9e-12 --tau-vbp 10.6e-9 --tau-loop-vbp 31.8e-12 --c-x-vbp 42.4e-15
 
 The parasitic terms default to zero, which leaves the ideal inverter.
 

@@ -8,7 +8,7 @@ the pad, which the bias-set core below replaced.
 ## Model
 
 All figures in this section come from the model bench or from scratch decks built like it, at
-tt with the core extracted.
+tt with the core extracted unless a note names another run.
 
 ### The model held the bias lines ideal
 
@@ -36,6 +36,27 @@ The first model bench named only odenic_core as its cell, and the netlist that s
 held that cell alone, so its decks failed on odenic_inbias. Fix: the bench lists the four leaf
 cells, so the core comes from its extraction and the other cells from whatever view signoff
 holds for them, which will be their extractions once they are drawn.
+
+### The tail's lead hid in the return term
+
+On the centred core, the model with a fitted share of the reference half and a single lag on it
+still met its row, 4.6% at tt, but its return term read +23.4 nH and its loop phase -15.5 nH,
+because the share's fitted lag of 244 ps was C_T's lead (model bench, tt, schematic). Fix: the
+model holds the pair as two halves around the tail node t, with the tail's conductance and
+capacitance from a block run that drives t, so the pair's drive and the share follow from them at
+each frequency. The halves need their body factor, since M1 gives 4.94 mS from its gate and
+6.00 mS from its source (model bench, tt, schematic).
+
+### The band's low end rests on three slow gate lines
+
+With t and VBT in the model and VBP at its 100 MHz value, the model read about -34 nH at 20 MHz at
+ff_hot against -39.7 nH for the circuit (scratch deck built like the model bench, schematic). REFF
+follows t through M1R's Cgs below its corner of about 86 MHz, VBT follows t through MT's Cgd and L
+through CN below about 50 MHz, and VBP follows n2 through M2C's Cgs below about 15 MHz. At 20 MHz
+they move L by -20.0, +19.1 and -4.0 nH at tt and nearly cancel, so a model that holds one line
+strays further than one that holds none. Fix: each line is held by its own conductance and
+capacitance, and the model reads within 4% of the circuit at 20 MHz at the three corners (model
+bench, schematic).
 
 ### Slips that the rows did not catch
 

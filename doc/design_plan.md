@@ -151,9 +151,10 @@ carries an estimated 30 fF and X 10 fF of wiring, and REFF is REF through an rpp
 ## Inductance budget at tt
 
 The terms come from the model bench's block simulations on the scratch netlist, in the order in
-which the model adds them. The model has no term of its own for the tail node yet, so C_T's lead
-appears in the return term, whose lagging share of the pair's current it sets, and in the loop
-phase. The model then gets a tail term, and this table is measured again on the product's netlist.
+which the model then added them. That model had no term of its own for the tail node, so C_T's
+lead appears in the return term, whose lagging share of the pair's current it sets, and in the
+loop phase. The model now holds the pair's halves, the tail node and its gate lines, and the
+README's model section gives its terms measured on the product's schematic netlists.
 
 | term | value | budget |
 |---|---|---|
