@@ -70,9 +70,12 @@ carries that into VBT. Where VBT's impedance (1/gm of the reference diode MBT, i
 CT) is resistive, below about 30 MHz, the tail current follows the pad in quadrature and |L| falls
 towards low frequency. A cmim Cn from L to VBT injects the opposite charge, since L moves against
 the tail node, and above VBT's corner, where CT holds VBT, Cn acts as load capacitance at L.
-Cn is Cgd of MT times the ratio of the tail node's swing to L's. MBT carries a third of the tail's
-current rather than a seventh, so that the charge left over is small and the ratio holds over the
-corners.
+Full cancellation would take Cn equal to Cgd of MT times the ratio of the tail node's swing to
+L's, about 150 fF. The reference gate REFF, which follows the tail node through M1R's Cgs below
+the REF filter's corner, moves L the other way at low frequency, so Cn is sized with it for a
+flat L from 20 to 100 MHz and comes out at 68 fF (model bench, "The band's low end rests on three
+slow gate lines" in the design notes). MBT carries a third of the tail's current rather than a
+seventh, so that the charge left over is small and the balance holds over the corners.
 
 **The cell feeds the load's dc current.** In the reference environment the pad sees its rail
 through 45.5 ohm, so X - REF = 45.5 ohm I2 - 0.090 VPAD. With I2 at 1.24 mA the pad sat 48 mV
