@@ -274,52 +274,3 @@ C {lab_pin.sym} 1220 340 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 340 0 0 {name=l33 sig_type=std_logic lab=EN_H}
 C {lab_pin.sym} 1220 370 0 1 {name=l34 sig_type=std_logic lab=n2}
 T {power-down pull-ups of L, ret and n2} 1240 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=CW1
-model=cparasitic
-C=15f
-spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 0 {name=l60 sig_type=std_logic lab=L}
-C {lab_pin.sym} 1400 730 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 700 0 0 {name=CW2
-model=cparasitic
-C=15f
-spiceprefix=X}
-C {lab_pin.sym} 1480 670 0 0 {name=l62 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1480 730 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 700 0 0 {name=CW3
-model=cparasitic
-C=12f
-spiceprefix=X}
-C {lab_pin.sym} 1560 670 0 0 {name=l64 sig_type=std_logic lab=ret}
-C {lab_pin.sym} 1560 730 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1640 700 0 0 {name=CW4
-model=cparasitic
-C=8f
-spiceprefix=X}
-C {lab_pin.sym} 1640 670 0 0 {name=l66 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1640 730 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1720 700 0 0 {name=CW5
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 0 {name=l68 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1720 730 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CW6
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1800 670 0 0 {name=l70 sig_type=std_logic lab=n1r}
-C {lab_pin.sym} 1800 730 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1880 700 0 0 {name=CW7
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {lab_pin.sym} 1880 670 0 0 {name=l72 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1880 730 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1960 700 0 0 {name=CW8
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {lab_pin.sym} 1960 670 0 0 {name=l74 sig_type=std_logic lab=s1r}
-C {lab_pin.sym} 1960 730 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {wiring estimates until the core is drawn again, from the extraction of the first drawing} 1400 780 0 0 0.2 0.2 {}
