@@ -16,6 +16,8 @@ cprobe_s1 xdut.xcore.s1 0 1e-21
 cprobe_s1r xdut.xcore.s1r 0 1e-21
 cprobe_t xdut.xcore.t 0 1e-21
 cprobe_ts xdut.xcore.ts 0 1e-21
+cprobe_n1 xdut.xcore.n1 0 1e-21
+cprobe_n1r xdut.xcore.n1r 0 1e-21
 cprobe_vbp xdut.vbp 0 1e-21
 cprobe_reff xdut.reff 0 1e-21
 
@@ -32,6 +34,12 @@ cprobe_s1_s1r xdut.xcore.s1 xdut.xcore.s1r 1e-21
 cprobe_s1r_ret xdut.xcore.s1r xdut.xcore.ret 1e-21
 cprobe_l_vbp xdut.xcore.l xdut.vbp 1e-21
 cprobe_x_reff xdut.x xdut.reff 1e-21
+cprobe_x_n1 xdut.x xdut.xcore.n1 1e-21
+cprobe_l_n1 xdut.xcore.l xdut.xcore.n1 1e-21
+cprobe_ret_n1r xdut.xcore.ret xdut.xcore.n1r 1e-21
+cprobe_n1_n1r xdut.xcore.n1 xdut.xcore.n1r 1e-21
+cprobe_s1_n1 xdut.xcore.s1 xdut.xcore.n1 1e-21
+cprobe_s1r_n1r xdut.xcore.s1r xdut.xcore.n1r 1e-21
 .csparam probe = {probe}
 
 .control
@@ -43,7 +51,7 @@ let y_load = 1 / (load_series_resistance + j(omega * load_inductance))
 let l_base = real(imag(1 / (-i(vport) / v(pad) - y_load)) / omega)
 let l_100m_nh = l_base * 1e9
 print l_100m_nh
-foreach node l x pad n2 ret s1 s1r t ts vbp reff x_l l_n2 l_ret l_s1 x_n2 x_s1 x_ret n2_ret s1_s1r s1r_ret l_vbp x_reff
+foreach node l x pad n2 ret s1 s1r t ts n1 n1r vbp reff x_l l_n2 l_ret l_s1 x_n2 x_s1 x_ret n2_ret s1_s1r s1r_ret l_vbp x_reff x_n1 l_n1 ret_n1r n1_n1r s1_n1 s1r_n1r
   alter cprobe_$node = $&probe
   ac lin 1 100meg 100meg
   let omega = 2 * pi * frequency

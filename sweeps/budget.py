@@ -6,27 +6,34 @@ from collections import defaultdict
 from figures import markdown
 
 # Weights in nH/pF from the weights bench at ss_cold with the pad at 1.17 V, on the schematic
-# with its estimated wire loads, run before the core was drawn. A net on its own is its
-# capacitance to ground (VSS, VDD and the bias and enable lines, which are ac grounds).
+# with its estimated wire loads, run before the core was drawn at its present sizes. A net on its
+# own is its capacitance to ground (VSS, VDD, the bias and enable lines and the tail switch's node
+# ts, which are ac grounds). The budgets to ground are the schematic's estimates, and X's is
+# the pad side's own.
 BUDGET = [
-    ("L", -208.75, 10.0),
-    ("X", -42.61, 15.0),
-    ("n2", -35.27, 10.0),
-    ("ret", -2.87, None),
-    ("s1", 38.64, None),
-    ("s1r", 26.14, None),
-    ("t", 31.60, None),
-    ("X-L", -463.24, 0.5),
-    ("L-n2", -433.33, 0.5),
-    ("L-ret", -140.95, 1.0),
-    ("L-s1", -99.61, 1.0),
-    ("X-s1", -84.11, 2.0),
-    ("X-ret", -93.28, 1.0),
-    ("n2-ret", -79.78, 1.0),
-    ("L-VBP", -165.49, 0.5),
-    ("X-REFF", -141.42, 1.0),
+    ("L", -124.43, 15.0),
+    ("X", -64.15, 15.0),
+    ("n2", -41.22, 15.0),
+    ("n1", -122.97, 6.0),
+    ("ret", -7.56, None),
+    ("n1r", 46.12, None),
+    ("s1", 51.28, None),
+    ("s1r", 40.70, None),
+    ("t", 45.29, None),
+    ("X-L", -418.18, 0.5),
+    ("X-n1", -414.67, 1.0),
+    ("L-n2", -328.26, 0.5),
+    ("L-VBP", -150.12, 0.5),
+    ("X-ret", -174.91, 1.0),
+    ("X-s1", -121.22, 2.0),
+    ("n2-ret", -116.64, 1.0),
+    ("n1-n1r", -95.25, 1.0),
+    ("X-REFF", -82.39, 1.0),
+    ("L-s1", -56.94, 1.0),
+    ("L-ret", -52.00, 1.0),
+    ("s1-n1", -54.54, None),
 ]
-GROUNDS = {"VSS", "VDD", "VBT", "VBP", "EN_H", "REFF"}
+GROUNDS = {"VSS", "VDD", "VBT", "VBN", "VBP", "EN_H", "REFF", "ts"}
 UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
 
 

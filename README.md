@@ -73,16 +73,18 @@ and the settings it runs at, the one with the least margin to its limit.
 | Re with REF 20 mV off the pad | -450 to -150 ohm | -154.4 | ff_hot, REF +20 mV | met, core extracted |
 <!-- End of the block written by doc/results_table.py. -->
 
-Two circuit faults are planted in copies of the project by `signoff run`, and both are caught
-in the same CI run. In dead_startup the bias's start-up device never turns on, and the wake row
-fails at every corner. In load_length the load resistor RL is drawn 30 um long instead of
-10 um, which moves the model's RL, g2 and K, and the l_100m row fails at every corner, with L
-between -214 and -3650 nH (zin bench on the faulty copy, core extracted).
+Two circuit faults are planted in copies of the project by `signoff run`, and
+`signoff run signoff/odenic.toml --only faults` catches both on the redrawn core. In
+dead_startup the bias's start-up device never turns on, and the wake row fails at every corner.
+In load_length the load resistor RL is entered 9.3 um long instead of 3.1 um, in the schematic
+and in the layout alike, so LVS passes and the slip reaches the extracted netlist. The l_100m
+row fails at tt and ss_cold, with L at -7.2 and +16.7 nH, while L reads -34.4 nH at ff_hot and
+Re(Zin) misses at every corner (zin bench on the faulty copy, core extracted).
 
 The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
-in the same CI run: the kit's DRC deck finds no error, LVS matches, and its locked row, L at
-100 MHz on the core alone (zin bench, core extracted), reads -37.4, -45.6 and -33.6 nH at tt, ss_cold and ff_hot (-75 to
--25 nH). Its layout fault is caught.
+on the core redrawn at the centred design point: the kit's DRC deck finds no error, LVS matches,
+and its locked row, L at 100 MHz on the core alone (zin bench, core extracted), reads -48.8,
+-58.7 and -47.0 nH at tt, ss_cold and ff_hot (-75 to -25 nH). Its layout fault is caught.
 
 The extraction gives the devices pre_layout=0, which takes the kit model's fringe between a gate
 and its own diffusion and contacts out, and Magic's extraction gives none back. `make
@@ -149,37 +151,50 @@ goes to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
 
 ## Layout
 
-![The drawn core, odenic_core, 14,211 um2 (KLayout view of build/gds/odenic_core.gds)](doc/odenic_core.png)
+![The drawn core, odenic_core, 15,032 um2 (KLayout view of build/gds/odenic_core.gds)](doc/odenic_core.png)
 
 The core is drawn by `layout/odenic_core.py`, one KLayout script that places the kit's PCells one
 at a time and draws its own straps, buses and ties. The pMOS row (M2C, the interleaved M2 and MD,
-and the pull-ups) sits in one VDD well above the input pair, the resistors lie to the right, the
-tail MT and the enable switch MEN follow, and the two VBT decoupling units CT fill the lower
-half.
+and the pull-ups) sits in one VDD well at the top. Below it the cascodes stand in a row over the
+input pair, with the buses of both between the rows. The degeneration halves lie upright at the
+pair's left, under the lead capacitor CLEAD, which also covers the left end of the tail. The load
+resistor, the trim units and CN lie at the right of the pMOS row. The tail MT and the enable
+switch MEN share a row under the pair, and the two VBT decoupling units CT fill the lower half.
+RL's length and the sides of CLEAD, CN and the trim units are constants at the top of the script,
+for a retune against the extraction.
 
 | device | drawn as | matching |
 |---|---|---|
-| M1, M1R | eight units of two 7.5 um fingers | common centroid, ABBABAAB in one row |
-| M2, MD | one diffusion of 32 fingers of 5 um, in pairs | interleaved, BABABABBABABABAB, so that I2/I1 holds |
-| C | four cap_cmim units of 1.15 um beside L | unit cells for a later trim |
-| R2A, R2B, RL | rppd side by side | one dummy at each end, tied to VSS |
+| M1, M1R | eight units of six 7.5 um fingers, with a dummy unit at each end | common centroid, ABBABAAB in one row |
+| M1C, M1RC | eight units of two 7.5 um fingers, each above its pair unit | the pair's pattern |
+| M2, MD | one diffusion of 56 fingers of 5 um, in pairs | interleaved and symmetric, ABABABAABABABAABABABAABABABA, so that I2/I1 holds |
+| M2C | one diffusion of 36 fingers of 5 um beside M2, in the same well | |
+| MT, MEN | one diffusion each, 64 fingers of 10 um and 48 fingers of 10 um | |
+| R2A, R2B | rppd of 16/0.5 um side by side, turned upright | one dummy at each end, tied to VSS |
+| RL | rppd of 4/3.1 um | one dummy at each end, tied to VSS |
+| C | four cap_cmim units of 3.5 um beside L | unit cells for a later trim |
+| CN | one cap_cmim of 6.7 um beside C, its top plate joined to theirs on L | |
+| CLEAD | one cap_cmim of 28.5 um over the tail's left end | |
 | CT | two cap_cmim units of 60 um | one cmim stops at 8 pF |
 
-X and L leave the pair on opposite sides, X below on Metal2 and L above, and outside the
-devices no X or L wire runs beside n2. The I2 path is drawn for about 1 mA per um of width (design notes). Every pMOS sits in
-the VDD well, so the core has no well of its own and no well capacitance is estimated.
+X leaves M2C on a 4 um Metal2 plate at the left and reaches the pair's gate bus through a riser
+beside the pair. L runs on one Metal2 bus between the cascodes and the pMOS row, 1 um from the
+return node's bus, and reaches the capacitor plates through a stack at its right end. Outside the
+devices no X or L wire runs beside n2. The I2 path and the tail are drawn for about 1 mA per um
+of width (design notes). Every pMOS sits in the VDD well, so the core has no well of its own.
 
-The figures below come from the CI run of `signoff run signoff/odenic_core.toml` on the drawn
-core and from `make rules` on its GDS in the same run.
+The figures below come from `signoff run signoff/odenic_core.toml` on the redrawn core and from
+`make rules` on its GDS.
 
 | check | result |
 |---|---|
-| area | 14,211 um2 |
+| area | 15,032 um2 |
 | the kit's KLayout DRC deck | no error |
 | LVS (Magic and netgen, through signoff) | match |
-| LU.b, N+ outside a well within 20 um of a substrate tie (`make rules`) | worst 14.0 um |
-| wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation, smallest 0.300 um beside a wide Metal2 line (0.24 um limit) |
-| extracted wiring capacitance | 284.4 fF in all |
+| LU.b, N+ outside a well within 20 um of a substrate tie (`make rules`) | worst 13.0 um |
+| wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation, smallest 0.250 um beside a wide Metal2 line (0.24 um limit) |
+| extracted wiring capacitance | 572.2 fF in all |
+| L at 100 MHz on the core alone (zin bench, core extracted) | -48.8, -58.7 and -47.0 nH at tt, ss_cold and ff_hot |
 | layout fault mirror_pattern (one MD unit drawn as M2) | caught by LVS |
 
 ## Ports

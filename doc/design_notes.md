@@ -46,8 +46,16 @@ of 0.5 um gave -56.3, -69.2 and -46.7 nH; one unit of MD drawn as M2 gave -39.6 
 and MD drawn with 4 and 12 units, or 10 and 6, stayed inside the window at one corner or more;
 the tail MT at two thirds of its width gave -78.5 nH at ss_cold only; Rs drawn ten times longer
 gave -103, -73.5 and -189 nH; RL drawn 20 um long gave -86, -66.5 and -195 nH. RL carries the
-input half's current, so its length also sets the mirror's bias, and RL drawn 30 um long leaves
-L between -214 and -3650 nH at every corner. That slip is the planted fault load_length.
+input half's current, so its length also sets the mirror's bias, and RL drawn 30 um long left
+L between -214 and -3650 nH at every corner.
+
+On the core of the centred design point, RL entered 9.3 um long instead of 3.1 um, in the
+schematic and in the layout's constant alike, passes LVS and gives L of -7.2, +16.7 and
+-34.4 nH at tt, ss_cold and ff_hot, with Re(Zin) at -106, -92 and -131 ohm (zin bench on the
+faulty copy, core extracted). That slip is the planted fault load_length, which the l_100m row
+catches at tt and ss_cold. At ff_hot L stays inside the window for RL at two, three and four
+times its length (-32.0, -34.5 and -48.9 nH, zin bench, schematic), while Re(Zin) misses the
+-150 ohm limit at every corner.
 
 ## Drawn core
 
@@ -96,13 +104,54 @@ The X and REFF gate buses under the pair first ran 0.3 um apart and gave 3.65 fF
 
 ### Current density on the I2 path
 
-I2 runs from VDD through M2, n2, M2C and X to the pad. It is about 3 mA at tt and about 4 mA at
-ff_hot, where the whole supply current is 6.2 mA (supply bench, extracted core). The kit's process
-specification, which states the metals' current limits, was not read here, because this
-machine has no tool that reads its PDF. The I2 path is drawn for about 1 mA per um of width on
-the buses: the n2 bus is 3 um wide, X leaves the core on a 4 um Metal2 plate, the tail buses t
-and ts are 1 um wide, and VDD runs on Metal1 and Metal2 over the well tie. The finger straps
-carry 0.3 to 0.5 mA each on 0.29 um of Metal1.
+I2 runs from VDD through M2, n2, M2C and X to the pad. On the core of the centred design point it
+is 1.79 mA at tt and 2.15 mA at ff_hot, and the tail carries 0.95 and 1.13 mA (operating point,
+scratch deck on the schematic, pad at 1.3 V). The kit's process specification, which states the
+metals' current limits, was not read here, because this machine has no tool that reads its PDF.
+The I2 path is drawn for about 1 mA per um of width on the buses: the n2 bus is 3 um wide, X
+leaves the core on a 4 um Metal2 plate, the tail buses t and ts are 1 um wide, and VDD runs on
+Metal1 and Metal2 over the well tie. The finger straps of M2 and M2C carry about 0.15 mA each on
+0.29 um of Metal1. The L and ret buses are 0.5 um wide and carry at most RL's current, 0.43 mA
+at tt.
+
+### The redrawn core's first DRC run
+
+The core redrawn at the sizes of the centred design point failed five rules of the kit's deck
+on its first run. The substrate tie between the pair and the cascodes ran 0.4 um past the
+pair's ends while the thick oxide stopped 0.52 um past them (TGO.a, 0.27 um of thick oxide
+beyond Activ), so the thick oxide now runs 0.7 um past the ends. The tie's contact pads of 0.26
+by 0.30 um were under the least Metal1 area (M1.d, 0.09 um2) and are now 0.32 um wide. The
+TopMetal1 that rose from the L stack to the capacitor plates passed 0.18 um beside the MIM of a
+trim unit and of CN (MIM.e, 0.6 um) and left a notch (TM1.b). It now rises straight into the
+trim unit above the stack. The stack that takes the tail node down from the degeneration halves
+stood 0.12 um from the X bus on Metal2 (M2.b) and now sits 0.35 um higher.
+
+### Couplings between the buses of the redrawn core
+
+The first extraction of the redrawn core gave 12.9 fF between L and ret, most of it from their
+buses, which ran 0.3 um apart, where Magic gives two Metal2 lines about 0.15 fF per um of run.
+The buses are now 1 um apart and give, with the interleaved mirror row, 6.4 fF. The n1 and n1r
+buses also ran 0.3 um apart and gave 6.6 fF, and n1 to n1r weighs -95 nH/pF (weights bench,
+ss_cold, pad at 1.17 V, schematic with estimates). They are now 0.6 um apart and give 3.8 fF. X
+first came down the core's left edge to a gate bus of 74 um under the pair. It now comes down
+beside the pair to a bus of 43 um, and X to VSS fell from 22.4 to 19.3 fF. L moved from -49.7 to
+-48.8 nH at tt (zin bench, core extracted).
+
+### The extraction splits the tail into single fingers
+
+Magic extracts each finger as a device of its own, and netgen merges them for LVS. In the kit's
+model, 64 one-finger devices of 10/0.9 um with the junction areas that the extraction gives
+carry the same dc current as one device of 640/0.9 um with 64 fingers, but about 7% more gate
+capacitance and 9% more gate-drain transcapacitance (scratch .ac deck, tt, gate at 0.32 V, drain
+at 0.3 V). The extracted core with its wiring capacitors taken out gives -42.1 nH at tt against
+-41.1 nH on the schematic without estimates, but L(20 MHz)/L(100 MHz) of 0.75 against 1.02 and
+L(300 MHz)/L(50 MHz) of 1.06 against 0.92 (zin bench). In a scratch copy of the schematic, MT
+split into single fingers with those junction areas gives -33.9 nH and L(20 MHz)/L(100 MHz) of
+0.57 at tt, and M1 and M1R split alone give -48.2 nH and 1.09. CN is sized to cancel the charge
+that MT's gate-drain capacitance puts on VBT below the tail's corner, and on the sign-off netlist
+L(20 MHz)/L(100 MHz) reads 0.77, 0.95 and 0.62 at tt, ss_cold and ff_hot. A scratch run with CN
+at 7.8 um gives 0.88, 1.04 and 0.74. Not mended in the drawing: CN's side is a constant of the
+layout script, left to the retune against the extraction.
 
 ## Bias-set core
 

@@ -7,40 +7,56 @@ otherwise. The rows of the specification and the project's own rows are in the R
 
 ## Wiring budget of the drawn core
 
-Before the core was drawn, the weights bench ran at ss_cold with the pad at 1.17 V, the worst
-locked case, and at ss MOS with bcs passives, 85 C and 3.0 V, the worst crossing, with probes to
-ground and between nodes. The budget below was set from the ss_cold weights of that run, on the
-schematic with its estimated wire loads, at -4.33 nH in all. The schematic's estimated loads
-had carried -3.05 nH there, with nothing between nodes. A net alone is its capacitance to ground, VDD and the
-bias and enable lines. `make budget` extracts the core and puts each figure beside its budget.
+Before the core was redrawn at the sizes of the centred design point, the weights bench ran at
+ss_cold with the pad at 1.17 V, the worst locked case, on the schematic with its estimated wire
+loads, with probes to ground and between nodes, the cascoded pair's inner nodes n1 and n1r
+included. The budgets to ground are the schematic's estimates, with 15 fF on X, and the budgets
+between nodes allow 0.5 to 2 fF, -5.87 nH in all. The schematic's estimated loads carried
+-2.31 nH there, with nothing between nodes. A net alone is its capacitance to ground, VDD, the
+bias and enable lines and the tail switch's node ts, whose weight is nil. `make budget` extracts
+the core and puts each figure beside its budget.
 
 | net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |  |
 |---|---|---|---|---|---|---|
-| L | -208.8 | 10.0 | -2.09 | 11.76 | -2.46 | over |
-| X | -42.6 | 15.0 | -0.64 | 12.50 | -0.53 | within |
-| n2 | -35.3 | 10.0 | -0.35 | 24.98 | -0.88 | over |
-| ret | -2.9 | none |  | 18.45 | -0.05 |  |
-| s1 | 38.6 | none |  | 4.63 | +0.18 | helps L |
-| s1r | 26.1 | none |  | 5.48 | +0.14 | helps L |
-| t | 31.6 | none |  | 14.59 | +0.46 | helps L |
-| X-L | -463.2 | 0.5 | -0.23 | 1.28 | -0.59 | over |
-| L-n2 | -433.3 | 0.5 | -0.22 | 1.99 | -0.86 | over |
-| L-ret | -140.9 | 1.0 | -0.14 | 4.72 | -0.67 | over |
-| L-s1 | -99.6 | 1.0 | -0.10 | 3.55 | -0.35 | over |
-| X-s1 | -84.1 | 2.0 | -0.17 | 1.31 | -0.11 | within |
-| X-ret | -93.3 | 1.0 | -0.09 | 0.09 | -0.01 | within |
-| n2-ret | -79.8 | 1.0 | -0.08 | 0.42 | -0.03 | within |
-| L-VBP | -165.5 | 0.5 | -0.08 | 0.00 | -0.00 | within |
-| X-REFF | -141.4 | 1.0 | -0.14 | 1.00 | -0.14 | within |
-| sum |  |  | -4.33 |  | -5.90 |  |
+| L | -124.4 | 15.0 | -1.87 | 24.44 | -3.04 | over |
+| X | -64.2 | 15.0 | -0.96 | 24.88 | -1.60 | over |
+| n2 | -41.2 | 15.0 | -0.62 | 41.66 | -1.72 | over |
+| n1 | -123.0 | 6.0 | -0.74 | 7.53 | -0.93 | over |
+| ret | -7.6 | none |  | 30.83 | -0.23 |  |
+| n1r | 46.1 | none |  | 11.84 | +0.55 | helps L |
+| s1 | 51.3 | none |  | 6.11 | +0.31 | helps L |
+| s1r | 40.7 | none |  | 9.90 | +0.40 | helps L |
+| t | 45.3 | none |  | 66.12 | +2.99 | helps L |
+| X-L | -418.2 | 0.5 | -0.21 | 0.04 | -0.02 | within |
+| X-n1 | -414.7 | 1.0 | -0.41 | 3.80 | -1.58 | over |
+| L-n2 | -328.3 | 0.5 | -0.16 | 4.40 | -1.44 | over |
+| L-VBP | -150.1 | 0.5 | -0.08 | 0.00 | -0.00 | within |
+| X-ret | -174.9 | 1.0 | -0.17 | 0.01 | -0.00 | within |
+| X-s1 | -121.2 | 2.0 | -0.24 | 4.06 | -0.49 | over |
+| n2-ret | -116.6 | 1.0 | -0.12 | 0.56 | -0.07 | within |
+| n1-n1r | -95.2 | 1.0 | -0.10 | 3.76 | -0.36 | over |
+| X-REFF | -82.4 | 1.0 | -0.08 | 1.60 | -0.13 | over |
+| L-s1 | -56.9 | 1.0 | -0.06 | 0.00 | -0.00 | within |
+| L-ret | -52.0 | 1.0 | -0.05 | 6.35 | -0.33 | over |
+| s1-n1 | -54.5 | none |  | 11.07 | -0.60 |  |
+| sum |  |  | -5.87 |  | -8.28 |  |
 
-Six terms are over. L to n2, X to L and L to s1 are mostly the first metal of the pair and of M2
-beside their own gates and across the other terminal's fingers. n2 carries a 3 um bus for the
-current density of I2. L to ret comes from the interleaved M2 and MD and from the L and ret
-buses, which run 1.2 um apart along the pair. The sum is -5.90 nH against -4.33 nH. The
-extraction also takes the kit model's own gate fringe out (next section), which moves L by
-about +18 nH at ss_cold, far more than the wiring adds, so every locked row of L holds with room
-on the sign-off netlist.
+Ten terms are over, and the sum is -8.28 nH against -5.87 nH. X to n1, X to s1 and L to n2 are
+mostly the kit devices' own first metal beside their gates. Magic gives each gate edge about
+0.023 fF per um to the metal strip on the diffusion beside it, which is 4.2 fF on each side of
+M1's 24 fingers of 7.5 um and 3.7 fF on each side of M2's 32 fingers of 5 um, whatever the
+wiring. L's capacitance to ground is mostly M2's sixteen gate pads and gate edges inside the VDD
+well (13.0 fF to VDD) and the L bus, 65 um of Metal2 from the first cascode to the stack under
+the capacitor plates. n2 carries a 3 um bus over the well for the current density of I2, and
+M2's sixteen drain strips lie between source strips at VDD. L to ret comes from the interleaved
+M2 and MD, since the L and ret buses run 1 um apart. n1 to n1r comes from their buses, 0.6 um
+apart, and from the neighbouring cascode units. t, s1, s1r and n1r help L by +4.25 nH.
+
+At tt the zin bench gives -48.8 nH on the extraction, -42.1 nH on the extraction with its wiring
+capacitors taken out, -43.0 nH on the schematic with its estimates and -41.1 nH on the schematic
+without them. The drawn wiring thus adds -6.7 nH where the estimates carried -1.9 nH. At ss_cold
+with the pad at 1.17 V the extraction gives -60.1 nH against -52.2 nH on the schematic with its
+estimates.
 
 ## The extracted core with the pre-layout gate fringe
 
