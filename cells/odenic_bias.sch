@@ -208,19 +208,19 @@ N 1460 450 1500 450 {}
 N 1500 450 1500 325 {}
 C {lab_pin.sym} 1460 450 0 1 {name=l24 sig_type=std_logic lab=vcp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 250 0 0 {name=MVPO
-w=46u
+w=67u
 l=2u
-ng=12
+ng=17
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1940 250 0 1 {name=l25 sig_type=std_logic lab=VDD}
-T {mirror of MVPM, 0.58 of the tail reference, 0.15 mA into MBT} 1990 210 0 0 0.2 0.2 {}
+T {mirror of MVPM, 0.84 of the tail reference, 0.21 mA into MBT} 1990 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 250 0 0 {name=l102 sig_type=std_logic lab=dcur}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 400 0 0 {name=MVPOC
-w=72u
+w=105u
 l=1u
-ng=18
+ng=26
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -671,22 +671,22 @@ C {lab_pin.sym} 3340 1250 0 0 {name=l131 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 3380 1220 0 1 {name=l132 sig_type=std_logic lab=vnx}
 C {lab_pin.sym} 3380 1280 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 250 0 0 {name=M5
-w=48u
+w=24u
 l=2u
-ng=12
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1700 250 0 1 {name=l134 sig_type=std_logic lab=VDD}
-T {six loop units into MBT, 0.13 mA at tt, so that the tail's\ntemperature coefficient lies between the loop's and the VGS/R branch's} 1690 100 0 0 0.2 0.2 {}
+T {three loop units into MBT, 65 uA at tt, so that the tail's\ntemperature coefficient lies between the loop's and the VGS/R branch's} 1690 100 0 0 0.2 0.2 {}
 N 1660 250 1640 250 {}
 N 1640 250 1640 175 {}
 N 1700 40 1700 220 {}
 C {lab_pin.sym} 1700 40 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=M5C
-w=48u
+w=24u
 l=1u
-ng=12
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}

@@ -171,8 +171,8 @@ C {lab_pin.sym} 420 630 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {tail, thin oxide at 1.8 uA/um for a low vdss, 7.4 times the reference diode} 440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 630 0 0 {name=CLEAD
 model=cap_cmim
-w=28.5u
-l=28.5u
+w=32u
+l=32u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 660 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -205,8 +205,8 @@ C {lab_pin.sym} 310 730 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {VBT decoupling, two units because one cmim stops at 8 pF} 20 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 500 0 0 {name=CN
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=9.5u
+l=9.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 760 530 0 0 {name=l18 sig_type=std_logic lab=VBT}

@@ -2,8 +2,8 @@ import pya
 
 # sizes that a retune after extraction may change
 RL_LENGTH = 3.1
-CLEAD_SIDE = 28.5
-CN_SIDE = 6.7
+CLEAD_SIDE = 32.0
+CN_SIDE = 9.5
 C_UNIT_SIDE = 3.5
 
 LAYERS = {
