@@ -89,7 +89,7 @@ LEVEL_VDD := 3.0,3.3,3.6
 SIM := signoff sim $(SWEEP_CONFIG)
 KEEP = || [ $$? -eq 1 ] || { cat $$log; exit 1; }
 
-.PHONY: crossings headroom mismatch_cold drive budget bound levels
+.PHONY: crossings headroom mismatch_worst drive budget bound levels
 crossings: extracted
 	rm -rf build/sweeps/crossings
 	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -107,6 +107,9 @@ RANGE_CONFIG := sweeps/range.toml
 RANGE_CORNERS := tt_typ ss_typ ff_typ
 RANGE_TEMP := -40,27,85
 RANGE_VDD := 3.0,3.3,3.6
+# the point of make range with the largest magnitude of L
+MISMATCH_CORNER := ff_wcs_hot_3v0
+MISMATCH_VPAD := 1.43
 
 range: extracted
 	rm -rf build/sweeps/range
@@ -134,13 +137,14 @@ headroom: extracted
 	done
 	python3 sweeps/headroom.py build/sweeps/headroom --vdd $(VDD_LEVELS) --vpad $(VPAD_LEVELS) $(LOCKED_CORNERS) $(CROSSINGS)
 
-mismatch_cold: extracted
-	rm -rf build/sweeps/mismatch_cold build/sweeps/mismatch_cold.log
-	@mkdir -p build/sweeps; log=build/sweeps/mismatch_cold.log; \
-	command="signoff sim signoff/odenic.toml zin --corner ss_cold --at vpad=1.17 --samples 20 \
-	  -j $(SWEEP_CORES) --out build/sweeps/mismatch_cold"; \
+mismatch_worst: extracted
+	rm -rf build/sweeps/mismatch_worst build/sweeps/mismatch_worst.log
+	@mkdir -p build/sweeps; log=build/sweeps/mismatch_worst.log; \
+	command="$(SIM) zin --corner $(MISMATCH_CORNER) --at vpad=$(MISMATCH_VPAD) --samples 20 \
+	  -j $(SWEEP_CORES) --out build/sweeps/mismatch_worst"; \
 	echo "$$command > $$log"; $$command > $$log 2>&1 $(KEEP)
-	python3 sweeps/mismatch.py build/sweeps/mismatch_cold/spec/values.csv --row l_100m_mismatch --figure zin.l_100m_nh --where "ss_cold vpad=1.17" --samples 20
+	python3 sweeps/mismatch.py build/sweeps/mismatch_worst/spec/values.csv --row l_100m_mismatch --figure zin.l_100m_nh \
+	  --where "$(MISMATCH_CORNER) vpad=$(MISMATCH_VPAD)" --samples 20
 
 # The port's source resistance on the step bench, up to where the pad leaves its operating point.
 DRIVE_RSOURCE := 50,60,70,80,90,100,125,150,200,300,500,1000,2000
