@@ -96,7 +96,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 220 100 0 1 {name=l5 sig_type=std_logic lab=VDD}
-T {return diode for the whole tail, 1.1 mA at 7 uA/um so that ret is quiet and VSG2 = VSG(MD) + I1 RL} 240 80 0 0 0.2 0.2 {}
+T {return diode for the whole tail, 0.95 mA at 7.9 uA/um so that ret is quiet and VSG2 = VSG(MD) + I1 RL} 240 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RL
 w=4u
 l=3.1u
@@ -105,7 +105,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {load, 322 ohm, sets Re(Zin) = -K/RL} 420 190 0 0 0.2 0.2 {}
+T {load, 218 ohm, sets Re(Zin) = -K/RL} 420 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=M2
 w=160u
 l=0.45u
@@ -114,7 +114,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 820 100 0 1 {name=l6 sig_type=std_logic lab=VDD}
-T {output device, 1.2 mA at a gm/ID near 3.5, 22 fingers interdigitated with MD} 840 80 0 0 0.2 0.2 {}
+T {output device, 1.8 mA at a gm/ID near 3.5, 32 fingers interdigitated with MD} 840 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 240 0 0 {name=M2C
 w=180u
 l=0.45u
@@ -124,7 +124,7 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 780 240 0 0 {name=l7 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 820 240 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {cascode, keeps VSD(M2) at 660 mV from VBP and takes Cgd2 off X} 840 220 0 0 0.2 0.2 {}
+T {cascode, holds VSD(M2) near 0.9 V from VBP and takes Cgd2 off X} 840 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=M1R
 w=180u
 l=0.45u
@@ -159,7 +159,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-T {R2 halves, 12.5 ohm each, 8 mV of headroom} 640 480 0 0 0.2 0.2 {}
+T {R2 halves, 12.5 ohm each, 5 to 7 mV of drop} 640 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 630 0 0 {name=MT
 w=640u
 l=0.9u
@@ -168,7 +168,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 420 630 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {tail, thin oxide at 1.8 uA/um for a low vdss, 7.4 times the reference diode} 440 640 0 0 0.2 0.2 {}
+T {tail, thin oxide at 1.5 uA/um for a low vdss, three times the reference diode} 440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 630 0 0 {name=CLEAD
 model=cap_cmim
 w=32u
@@ -176,7 +176,7 @@ l=32u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 660 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {2 pF holds t at RF, so the pair's gain leads by about C/(2 gm) and cancels the loop's lag and most of the X and bridge terms} 540 580 0 0 0.2 0.2 {}
+T {1.5 pF holds t at RF, so the pair's gain leads by about C/(2 gm) and cancels the loop's lag and most of the X and bridge terms} 540 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 740 0 0 {name=MEN
 w=480u
 l=0.45u
@@ -210,7 +210,7 @@ l=9.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 760 530 0 0 {name=l18 sig_type=std_logic lab=VBT}
-T {55 fF from L to VBT cancels the charge that Cgd of MT puts on VBT below its corner, so L holds down to 20 MHz} 700 560 0 0 0.2 0.2 {}
+T {135 fF from L to VBT cancels the charge that Cgd of MT puts on VBT below its corner, so L holds down to 20 MHz} 700 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 500 0 0 {name=C1
 model=cap_cmim
 w=3.5u

@@ -48,7 +48,7 @@ w=30u
 l=30u
 m=1
 spiceprefix=X}
-T {makes the reference gate an ac ground from 20 to 300 mhz} 1840 140 0 0 0.2 0.2 {}
+T {makes the reference gate an ac ground from 20 to 300 MHz} 1840 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 420 0 0 {name=l11 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 200 480 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 450 0 0 {name=CRW

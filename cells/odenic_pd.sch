@@ -15,7 +15,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {long weak pull-up, about 6 ua} 270 90 0 0 0.2 0.2 {}
+T {long weak pull-up, about 6 uA} 270 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 270 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 330 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 300 0 0 {name=l7 sig_type=std_logic lab=EN}
@@ -27,7 +27,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {beats pull-up above 0.8 v} 270 290 0 0 0.2 0.2 {}
+T {beats pull-up above 0.8 V} 270 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 130 0 1 {name=l9 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 720 70 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 100 0 0 {name=l11 sig_type=std_logic lab=a}
@@ -87,7 +87,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {0.4 pf in about 2 ns} 1770 90 0 0 0.2 0.2 {}
+T {0.4 pF in about 2 ns} 1770 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 270 0 1 {name=l29 sig_type=std_logic lab=EN_H}
 C {lab_pin.sym} 1720 330 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l31 sig_type=std_logic lab=n2}
@@ -99,7 +99,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {0.4 pf in about 2 ns} 1770 290 0 0 0.2 0.2 {}
+T {0.4 pF in about 2 ns} 1770 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 130 0 1 {name=l33 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2220 70 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 100 0 0 {name=l35 sig_type=std_logic lab=n1}
@@ -159,7 +159,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {0.4 pf in about 2 ns} 3270 90 0 0 0.2 0.2 {}
+T {0.4 pF in about 2 ns} 3270 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 270 0 1 {name=l53 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 3220 330 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3180 300 0 0 {name=l55 sig_type=std_logic lab=m2}
@@ -171,7 +171,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {0.4 pf in about 2 ns} 3270 290 0 0 0.2 0.2 {}
+T {0.4 pF in about 2 ns} 3270 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3720 70 0 1 {name=l57 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 3720 130 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3680 100 0 0 {name=l59 sig_type=std_logic lab=ENB_H}

@@ -44,8 +44,13 @@ ROWS = {
     "supply_flat": ("supply current, largest deviation over 3.07 to 3.6 V", ".2f"),
     "l_100m_ref_offset": ("L with REF 20 mV off the pad", ".1f"),
     "re_100m_ref_offset": ("Re with REF 20 mV off the pad", ".1f"),
+    "l_ratio_20_100": ("L(20 MHz)/L(100 MHz)", ".3f"),
+    "startup_kick": ("kick current over the reference current, bias running", ".2g"),
+    "startup_kick_cold_high_supply": ("kick current over the reference current at 3.6 V and -40 C", ".2g"),
+    "l_100m_range_worst": ("L near the range's largest, wcs passives at 85 C, 3.0 V, pad 1.43 V", ".1f"),
+    "re_100m_range_worst": ("Re near the range's smallest, ff MOS at -40 C, 3.6 V, pad 1.43 V", ".1f"),
 }
-PLACES = {"vpad": ("pad", 1, "V"), "vdd": ("VDD", 1, "V"), "refoffset": ("REF", 1e3, "mV")}
+PLACES = {"vpad": ("pad", 1, "V"), "vdd": ("VDD", 1, "V"), "temp": ("temperature", 1, "C"), "refoffset": ("REF", 1e3, "mV")}
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
 

@@ -1,37 +1,70 @@
 # odenic
 
-odenic is a negative-inductance IP for IHP SG13G2. It presents about -37 nH in series with
-about -168 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, core extracted). The
-extraction leaves out the kit model's fringe between a gate and its own contacts, and with that
-fringe put back the same netlist gives -53 nH (zin bench, tt, `make prelayout` on the extracted
-core). One cell sits under each patch
-of a reconfigurable artificial magnetic conductor, where it cancels the grid's inductance and
-widens the tile's bandwidth. The tile is duty-cycled with the radio, so the cell powers down
-to nanoamperes and wakes in about 60 to 140 ns without ringing (wake bench, three corners,
-core extracted).
+odenic is a negative-inductance IP for IHP SG13G2. It presents about -44 nH in series with
+about -232 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, core extracted). One
+cell sits under each patch of a reconfigurable artificial magnetic conductor, where it cancels
+the grid's inductance and widens the tile's bandwidth. The tile is duty-cycled with the radio,
+so the cell powers down to nanoamperes and wakes in about 100 ns without ringing (wake bench,
+three corners, core extracted).
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
 section II). Its input impedance is Zin = -K (jwC + 1/RL) with K = (1 + g1 R2)/(g1 g2), plus
-the terms that the capacitance at the input node, the pad and the loop's excess phase add.
+the terms that the capacitance at the input node, the tail node, the pad and the loop's excess
+phase add.
 
 ```
  EN ──► odenic_pd ──► EN_H, ENB_H (VDD level) ─────────┬──────────────┬──────────┐
-                 └──► holds VBT, VBP in power-down     ▼              ▼          ▼
-                     odenic_bias (beta multiplier, rppd Rb, start-up) ─► VBT, VBP ┐
-                                                       │                          ▼
+                 └──► holds VBT, VBN, VBP in power-down▼              ▼          ▼
+                     odenic_bias (beta multiplier, rppd Rb, start-up) ─► VBT, VBN, VBP ┐
+                                                       │                               ▼
  PAD ──► odenic_inbias (Rs, pad wiring) ──► X ─────────┴─────► odenic_core (pair M1 M1R,
  REF ──► odenic_inbias (rail filter) ──► REFF ────────────────►  tail MT, M2 R2 RL C)
 ```
+
+## Use
+
+A fresh machine needs the kit under `$PDK_ROOT`, ngspice, xschem, KLayout, Magic, netgen and
+`signoff` on the path. The first command sets up the Python packages and runs the main job, the
+zin bench at tt on the extracted core, which writes `zin.s1p` and prints the inductance and
+resistance. The second runs the tests.
+
+    python3 -m pip install -r requirements.txt && make zin
+    make test
+
+`.ci/run` installs what it uses, builds the netlists, the core's GDS and its extraction, runs
+`make rules` and `make test`, and then `signoff run` on every configuration in `signoff/`.
+
+| target | what it does |
+|---|---|
+| `make netlists` | netlists the xschem leaf cells into build/netlist |
+| `make layout` | the core's GDS into build/gds, from layout/odenic_core.py |
+| `make extracted` | signoff's extraction of the core, and from it the sign-off netlist with the kit's default gate model |
+| `make zin` | the zin bench at tt through `signoff sim` |
+| `make rules` | LU.b and the wide-line spacing rules on every drawn cell, by layout/rules.py |
+| `make test` | the tests of the S11-to-Zin measurement, the environment, the model and its bench, the rule script, the sweep tables and the plots' readers |
+| `make table` | the README's results block from the last sign-off run, by doc/results_table.py |
+| `make range` | zin over tt, ss and ff with typical passives at -40, 27 and 85 C, 3.0, 3.3 and 3.6 V and three pad levels, and at the eight crossings |
+| `make mismatch_worst` | 20 mismatch samples of zin at the point of `make range` with the largest magnitude of L |
+| `make bound` | zin at the three corners on signoff's own extraction, pre_layout=0 |
+| `make crossings` | zin, wake and por_1us at the eight crossings of passive and transistor corners |
+| `make headroom` | the saturation margin of every device that must be saturated, over the worst-case set |
+| `make supply` | the whole supply current from 3.0 to 3.6 V at ff_hot (.dc) |
+| `make weights` | the inductance added per picofarad at each core node, at every corner |
+| `make budget` | the extracted capacitance of each core net beside its wiring budget |
+| `make drive` | the step bench at the three corners with the port's source resistance from 50 ohm to 2 kohm |
+| `make levels` | zin at the three corners over seven pad levels and three supplies, for doc/levels.png |
+| `make plots` | doc/zin.png and doc/wake.png from the last sign-off, doc/levels.png from `make levels`, and doc/odenic_core.png |
 
 ## Results
 
 Every figure below comes from `signoff run signoff/odenic.toml` in one CI run on a clean clone,
 at the three locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C),
 with the pad and REF at 1.3 V. The core is simulated from its extracted layout (Magic,
-capacitance only), and the bias, input and power-down cells from their xschem schematics with
-junction areas and estimated wire loads. Mismatch rows use fixed seeds. The last line of that
-run is SIGNOFF OPEN: the rows in `signoff/pending` are not met or not built yet.
+capacitance only, with the kit's default gate model), and the bias, input and power-down cells
+from their xschem schematics with junction areas and estimated wire loads. Mismatch rows use
+fixed seeds. Only a last line of SIGNOFF PASS is signed off, and `signoff/pending` lists what
+is not met or not built yet.
 
 <!-- The block below is written by doc/results_table.py (make table) from the last sign-off run. Edit the generator, not the block. -->
 | row | bench | limit | tt | ss_cold | ff_hot | status |
@@ -73,81 +106,72 @@ and the settings it runs at, the one with the least margin to its limit.
 | Re with REF 20 mV off the pad | -450 to -150 ohm | -154.4 | ff_hot, REF +20 mV | met, core extracted |
 <!-- End of the block written by doc/results_table.py. -->
 
-Two circuit faults are planted in copies of the project by `signoff run`, and
-`signoff run signoff/odenic.toml --only faults` catches both on the redrawn core. In
-dead_startup the bias's start-up device never turns on, and the wake row fails at every corner.
-In load_length the load resistor RL is entered 9.3 um long instead of 3.1 um, in the schematic
-and in the layout alike, so LVS passes and the slip reaches the extracted netlist. The l_100m
-row fails at tt and ss_cold, with L at -7.2 and +16.7 nH, while L reads -34.4 nH at ff_hot and
-Re(Zin) misses at every corner (zin bench on the faulty copy, core extracted).
+Two circuit faults are planted in copies of the project by `signoff run`. In dead_startup the
+bias's start-up device never turns on, and the wake row fails at every corner. In load_length
+the load resistor RL is entered 9.3 um long instead of 3.1 um, in the schematic and in the
+layout alike, so LVS passes and the slip reaches the extracted netlist, where the re_100m row
+fails. The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, runs the
+kit's DRC deck, LVS and L on the core alone, and its layout fault mirror_pattern, one MD unit
+drawn as M2, is caught by LVS.
 
-The drawn core's own configuration, `signoff run signoff/odenic_core.toml`, ends SIGNOFF PASS
-on the core redrawn at the centred design point: the kit's DRC deck finds no error, LVS matches,
-and its locked row, L at 100 MHz on the core alone (zin bench, core extracted), reads -48.8,
--58.7 and -47.0 nH at tt, ss_cold and ff_hot (-75 to -25 nH). Its layout fault is caught.
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model bench of the same run dashed](doc/zin.png)
 
-The extraction gives the devices pre_layout=0, which takes the kit model's fringe between a gate
-and its own diffusion and contacts out, and Magic's extraction gives none back. `make
-prelayout` runs the zin bench on the same extracted netlist with that fringe put back: -52.7,
--63.7 and -47.7 nH at tt, ss_cold and ff_hot, with the 20 mismatch samples at ss_cold from
--73.7 to -57.8 nH. Both netlists meet every locked row of L, and the truth is taken to lie between
-them (design notes, pending row gate_fringe).
-
-Outside the sign-off, with the core extracted, `make crossings` runs slow transistors with
-low-corner passives and fast transistors with high-corner passives at -40 and 85 C, 3.0 and
-3.6 V and the three pad levels. Two crossings miss a limit and are pending. Fast with high
-passives at -40 C gives Re(Zin) -141.5 to -143.8 ohm at 3.0 V and -99 ohm at 3.6 V, where L is also -20.4 nH
-and L(300)/L(50) 1.32. Slow with low passives at 85 C and 3.0 V meets the limit on the sign-off
-netlist (-65.6 nH with the pad at 1.43 V) but gives -91.3 nH with the gate fringe put back.
-`make headroom`, on the schematic dc point, shows the thin-oxide tail with 49 to 65 mV of
-saturation margin at the pad's low end, under the 100 mV target (pending). The tables are in doc/results.md.
-
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, core extracted, with the model bench of the same run dashed](doc/zin.png)
+Over the whole operating range the design keeps every figure inside its window. `make range`
+runs the zin bench at 81 points with typical passives and at 24 points of the eight passive
+crossings, and none lies outside. The worst points are L -64.9 nH at ff MOS, wcs passives, 85 C,
+3.0 V and the pad at 1.43 V, L(300)/L(50) 1.234 at ss MOS, bcs passives, 85 C, 3.6 V, 1.17 V, and
+Re(Zin) -165.8 ohm at ff MOS, typical passives, -40 C, 3.6 V, 1.43 V. Twenty mismatch samples at
+the first of them span -67.6 to -60.2 nH (`make mismatch_worst`). Every device that must stay
+saturated keeps 106.7 mV or more over the worst-case set (`make headroom`, schematic). The tables
+are in doc/results.md, and the points that lie outside the locked corners' reach, the passive
+corners crossed, REF offset at the range's ends and the pre_layout=0 bound, stand in
+`signoff/pending`.
 
 `make levels` runs the zin bench at each locked corner with the pad and REF at seven levels from
-1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -51 and -31 nH
-over that set. The supply moves L more than the pad's level does, and the pad's level moves it
-most at ff_hot with VDD at 3.0 V, from -40.6 nH at 1.17 V to -50.9 nH at 1.43 V.
+1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -54.3 and
+-41.9 nH and Re(Zin) between -276.8 and -193.1 ohm over those 63 points.
 
 ![L at 100 MHz against the pad's dc level at three supplies, zin bench, core extracted, make levels](doc/levels.png)
 
 At wake-up the pad moves from 1.18 V, the level that the port and the reference load set in
-power-down, to its active level of 1.25 to 1.37 V, and the supply current rises from nanoamperes
-to 2.8 to 6.4 mA (wake bench, three corners, core extracted).
+power-down, to its active level of 1.26 to 1.27 V with the rail at 1.3 V, a step of 68 to 93 mV
+over the rail's tolerance (operating points with EN low and high at the three corners, core
+extracted), and the supply current rises from nanoamperes to its active value.
 
 ![The pad and the supply current at wake-up, wake bench, three corners, core extracted](doc/wake.png)
 
 ## Design
 
 The pad's dc level reaches the core only as common mode. The input device is a source-coupled
-pair of sg13_hv_nmos devices: M1 on the input node X and M1R on REFF, a filtered copy of the
-tile's pad rail REF. The two halves share one thin-oxide tail MT, fed from the beta multiplier,
-through the two halves of R2, so the tail and not the pad sets their currents. The pad's
-tolerance moves L by about 6% at tt (zin bench, core extracted). A dc-coupled negative resistance keeps its dc conductance,
-so a filter or slow loop that removed the pad's level would also remove that conductance, and
-either the step settling or L(300)/L(50) would fail (design plan, first section).
+pair of sg13_hv_nmos devices of 180/0.45 um: M1 on the input node X and M1R on REFF, a filtered
+copy of the tile's pad rail REF. Their cascodes M1C and M1RC, gated from VBN one VSG above REFF,
+keep the pair's drains from following VDD. The two halves share one thin-oxide tail MT through
+the halves of R2, so the tail and not the pad sets their currents, 0.43 and 0.52 mA of the
+tail's 0.95 mA at tt. The cmim CLEAD holds the tail node t at RF, so the pair's drive leads and
+cancels most of the loop's lag and of the X and return terms. A dc-coupled negative resistance
+keeps its dc conductance, so a filter or slow loop that removed the pad's level would also
+remove that conductance.
 
-M1's drain drives the load node L. M1R's drain returns to ret, the node that RL and the diode
-MD share, so MD carries the whole tail current and ret stays quiet. The output device M2 is an
-sg13_hv_pmos from VDD whose drain feeds X through the cascode M2C. Its current follows the
-tail through VSG2 = VSG(MD) + I1 RL, so K tracks the rppd sheet resistance squared, as the
-constant-gm bias intends: L is -33.6 nH at ff_hot, -37.4 nH at tt and -45.6 nH at ss_cold
-(zin bench, core extracted).
-The load of the inverter is Cgs2, a trim capacitor of four minimum cap_cmim units and RL, an
-rppd. R2, RL and the bias resistor Rb are all rppd.
+M1's drain drives the load node L. M1R's drain returns to ret, the node that RL and the diode MD
+share, so MD carries the whole tail current and ret stays quiet. The output device M2 is an
+sg13_hv_pmos of 160/0.45 um from VDD whose drain feeds X through the cascode M2C. Its current,
+1.8 mA at tt, follows the tail through VSG2 = VSG(MD) + I1 RL. The load of the inverter is M2's
+gate, four cmim units of C from L to VSS and RL, an rppd of 218 ohm. The cmim CN from L to VBT
+cancels the charge that MT's Cgd puts on VBT below VBT's corner, so L holds down to 20 MHz.
+R2, RL and the bias resistor Rb are all rppd.
 
 The bias is a constant-gm beta multiplier with an rppd Rb and wide-swing cascodes on thick
 oxide, whose gate lines come from branches of their own, so the currents that leave it do not
 follow VDD. A start-up branch kicks the loop and its cascode gates, and its kick devices carry
 no current once the loop runs (startup bench). VBT is a thin-oxide diode at the tail's length,
-fed by twelve cascoded loop units through a 1 kohm rppd, and decoupled by a cmim in the core so
-that the tail does not follow the pad at RF. VBP is a replica of M2C at its current density
-under an rppd drop from VDD, fed by four cascoded loop units and decoupled to VDD, so n2 sits a
-fixed drop below VDD. M2C sits in the VDD well and no
-core device has a well of its own.
+fed by three loop units and by a branch that puts one VGS of a thick-oxide nMOS across an rppd,
+so that the tail's temperature coefficient lies between the two. It is decoupled by 10.8 pF of
+cmim in the core, so that the tail does not follow the pad at RF. VBP is a replica of M2C under
+an rppd drop from VDD, sunk by a mirror of the VGS branch, so n2 sits a fixed drop below VDD.
+VBN is a pMOS follower of REFF. M2C sits in the VDD well and no core device has a well of its own.
 
 In power-down the tail switch MEN opens the pair's current path, L, ret and n2 go to VDD, VBT
-goes to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
+goes to VSS, VBN to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
 
 ## Layout
 
@@ -173,29 +197,24 @@ for a retune against the extraction.
 | R2A, R2B | rppd of 16/0.5 um side by side, turned upright | one dummy at each end, tied to VSS |
 | RL | rppd of 4/3.1 um | one dummy at each end, tied to VSS |
 | C | four cap_cmim units of 3.5 um beside L | unit cells for a later trim |
-| CN | one cap_cmim of 6.7 um beside C, its top plate joined to theirs on L | |
-| CLEAD | one cap_cmim of 28.5 um over the tail's left end | |
+| CN | one cap_cmim of 9.5 um beside C, its top plate joined to theirs on L | |
+| CLEAD | one cap_cmim of 32 um over the tail's left end | |
 | CT | two cap_cmim units of 60 um | one cmim stops at 8 pF |
 
 X leaves M2C on a 4 um Metal2 plate at the left and reaches the pair's gate bus through a riser
 beside the pair. L runs on one Metal2 bus between the cascodes and the pMOS row, 1 um from the
 return node's bus, and reaches the capacitor plates through a stack at its right end. Outside the
 devices no X or L wire runs beside n2. The I2 path and the tail are drawn for about 1 mA per um
-of width (design notes). Every pMOS sits in the VDD well, so the core has no well of its own.
-
-The figures below come from `signoff run signoff/odenic_core.toml` on the redrawn core and from
-`make rules` on its GDS.
+of width. Every pMOS sits in the VDD well, so the core has no well of its own.
 
 | check | result |
 |---|---|
 | area | 15,032 um2 |
-| the kit's KLayout DRC deck | no error |
+| the kit's KLayout DRC deck (`signoff run signoff/odenic_core.toml`) | no error |
 | LVS (Magic and netgen, through signoff) | match |
 | LU.b, N+ outside a well within 20 um of a substrate tie (`make rules`) | worst 13.0 um |
 | wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation, smallest 0.250 um beside a wide Metal2 line (0.24 um limit) |
-| extracted wiring capacitance | 572.2 fF in all |
-| L at 100 MHz on the core alone (zin bench, core extracted) | -48.8, -58.7 and -47.0 nH at tt, ss_cold and ff_hot |
-| layout fault mirror_pattern (one MD unit drawn as M2) | caught by LVS |
+| extracted wiring against its budget (`make budget`) | -8.40 nH against -5.87 nH, doc/results.md |
 
 ## Ports
 
@@ -207,29 +226,19 @@ The figures below come from `signoff run signoff/odenic_core.toml` on the redraw
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground |
 
-The pad's interface moved from a 1.2 V level to a 1.3 V rail that also feeds REF, with the same
-relative tolerance, and the pad-end rows moved with it to 1.17 and 1.43 V. The rail must rise
-with VDD and reach its level before VDD reaches 3.0 V, and the pad must not be driven while VDD
-is off, because M2's drain diode then feeds the supply from the pad. The power-on benches drive
-the port and REF this way. REF and the pad's dc level may differ by the bias tee's drop; a
-20 mV difference is covered by an own row.
+The rail must rise with VDD and reach its level before VDD reaches 3.0 V, and the pad must not be
+driven while VDD is off, because M2's drain diode then feeds the supply from the pad. The
+power-on benches drive the port and REF this way. REF and the pad's dc level may differ by the
+bias tee's drop, and a 20 mV difference is covered by own rows at the locked corners.
 
 ## Drive condition for stability
 
-The negative resistance sits across the pad's own capacitance, so the pad is stable only
-while the impedance that drives it stays below |Re Zin| (at least 157 ohm at 100 MHz, zin bench,
-ff_hot, core extracted) at every frequency,
-dc included. The reference environment (50 ohm in parallel with the 504-ohm load, 45 ohm)
-meets this, and the step bench shows the pad settling in under 2 ns there (three corners, core extracted). The 504-ohm load
-alone does not: the plan's analysis puts a real pole near +0.4 GHz, which was not simulated
-here.
-
-`make drive` sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench (three
-corners, core extracted). The step settles at every point, but the pad's dc level and the supply
-current stay within 2% of their 50-ohm values only up to 60 ohm at ss_cold and ff_hot and up to
-100 ohm at tt. At 70 ohm the supply current moves by 4% at those two corners, and at 2 kohm the
-pad ends between 0.53 and 2.44 V. The tile must therefore hold the pad through 60 ohm or less at
-every frequency, dc included. The table is in doc/results.md.
+The negative resistance sits across the pad's own capacitance, so the pad is stable only while
+the impedance that drives it stays below |Re Zin| at every frequency, dc included. The reference
+environment (50 ohm in parallel with the 504-ohm load, 45 ohm) meets this, and the step bench
+shows the pad settling in about 2 to 3 ns there. The 504-ohm load alone does not. `make drive`
+sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench at the three locked
+corners, and the datasheet gives the largest source at which the pad keeps its operating point.
 
 ## Model
 
@@ -237,66 +246,46 @@ every frequency, dc included. The table is in doc/results.md.
 nodes X, L, the return node and the pair's tail node t, with the terms that the transistors add.
 The pair is held as its two halves. The input half M1 drives L with G1 from its gate and n G1
 from its source, where n is its body factor, and the reference half M1R with G1R from its source.
-While t is still, the halves act in series and the pair drives L with g1' = g1/(1 + g1 R2). The
-cmim CLEAD holds t at RF, so the drive rises towards G1 and the reference half's share of the
-signal that reaches the return node falls. Three gate lines follow the nodes they sit on below
-their corners and set L at the band's low end. REFF follows t through M1R's Cgs against the REF
-filter, VBT follows t through MT's Cgd and L through CN against CT and MBT, and VBP follows n2
-through M2C's Cgs. Each line is held by its own conductance and capacitance, so the model follows
-the circuit from 20 to 300 MHz. It also estimates the open pad's noise from M1, M2 and the
-resistors.
+While t is still, the halves act in series and the pair drives L with g1' = g1/(1 + g1 R2). CLEAD
+holds t at RF, so the drive rises towards G1 and the reference half's share of the signal that
+reaches the return node falls. Three gate lines follow the nodes they sit on below their corners
+and set L at the band's low end. REFF follows t through M1R's Cgs against the REF filter, VBT
+follows t through MT's Cgd and L through CN against CT and MBT, and VBP follows n2 through M2C's
+Cgs. Each line is held by its own conductance and capacitance, so the model follows the circuit
+from 20 to 300 MHz. It also estimates the open pad's noise from M1, M2 and the resistors.
 
 The model bench (`python3 -m odenic.model_bench`, bench model of signoff/odenic.toml) takes the
 parameters from block simulations of the core in place at each corner, with the bias cells
 running and the pad held at its dc level. X, L, the return node, t, REFF, VBT and VBP are each
 driven in turn with their neighbours held. It prints each parameter, each term of L at 100 MHz
-and at 20 MHz, the model's L and the whole circuit's L. The terms are added in the order below, so
-that each is the change of L when its parameters join those above it, and they sum to the model's
-L. The table comes from the model bench at the three locked corners on the schematic netlists,
-because the new core is not drawn yet.
+and at 20 MHz, the model's L and the whole circuit's L. The terms are added in the order below,
+so that each is the change of L when its parameters join those above it, and they sum to the
+model's L. The table comes from the model bench at the three locked corners with the core
+extracted, in the last run of the whole sign-off made here before the CI run.
 
 | term | first-order equation | parameters | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| inverter | -K C | C at L, all cmim at L included | -30.7 | -32.6 | -30.1 |
-| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -38.2 | -40.3 | -38.4 |
-| bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | C_f from X to L | -0.3 | -0.3 | -0.3 |
-| node_x | -R_X^2 C_X | C_X | -17.5 | -17.1 | -20.0 |
-| loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -34.4 | -35.4 | -36.0 |
-| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +81.8 | +76.3 | +88.7 |
-| reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -4.2 | -2.6 | -6.8 |
-| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | +1.9 | +1.5 | +2.9 |
+| inverter | -K C | C at L, all cmim at L included | -36.9 | -35.8 | -38.5 |
+| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -53.2 | -45.8 | -63.0 |
+| bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | C_f from X to L | -0.1 | -0.1 | -0.1 |
+| node_x | -R_X^2 C_X | C_X | -21.1 | -16.8 | -27.8 |
+| loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -41.1 | -36.0 | -48.0 |
+| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +110.2 | +89.8 | +133.9 |
+| reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -1.1 | -0.2 | -3.0 |
+| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | -0.6 | -0.6 | -0.2 |
 | cascode_gate | lengthens the loop's lag below VBP's corner | VBP's time constant | -0.5 | -0.3 | -1.1 |
-| pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.8 | -1.8 | -1.9 |
-| L at 100 MHz, model and whole circuit (nH) | | | -43.9, -43.0 | -52.7, -51.6 | -43.0, -42.1 |
-| error at 100 MHz, the model row (15% at most) | | | 2.1% | 2.0% | 2.1% |
-| L at 20 MHz, model and whole circuit (nH) | | | -45.2, -43.8 | -59.2, -57.6 | -41.3, -39.7 |
-| error at 20 MHz | | | 3.4% | 2.8% | 3.9% |
-| cmim share of L | | | 20.3% | 19.6% | 18.3% |
+| pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.7 | -1.4 | -2.0 |
+| L at 100 MHz, model and whole circuit (nH) | | | -46.1, -43.9 | -47.1, -45.0 | -49.9, -47.5 |
+| error at 100 MHz, the model row (15% at most) | | | 4.9% | 4.5% | 4.9% |
+| L at 20 MHz, model and whole circuit (nH) | | | -48.4, -45.5 | -58.5, -55.7 | -41.3, -38.1 |
+| error at 20 MHz | | | 6.4% | 5.0% | 8.2% |
+| cmim share of C at L | | | 28.4% | 29.1% | 25.0% |
 
-The terms are in nH. The tail's lead takes 76 to 89 nH off at 100 MHz, and the return node, whose
-impedance is close to RL, adds about as much as K C. The three gate lines move L little at 100 MHz
-but much at 20 MHz, where the reference gate gives -20.0, -18.7 and -21.8 nH, the tail gate +19.1,
-+12.8 and +27.0 nH and the cascode gate -4.0, -2.3 and -9.5 nH at tt, ss_cold and ff_hot. They
-nearly cancel, so a model that held only one of them would stray further at 20 MHz than one that
-held none. C at L holds 144 fF of cmim at tt (C1 to C4 to VSS and CN to VBT), 20% of L.
-
-The noise split of the same runs, referred to the open pad at 100 MHz, is below. The pair's
-cascodes M1C and M1RC count in the other core devices with the tail MT, MD, M2C and MEN, because
-the model leaves them out.
-
-| source | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| whole circuit (.noise) | 11.3 | 9.9 | 12.8 |
-| other core devices | 7.6 | 6.6 | 8.6 |
-| bias cell | 6.4 | 5.7 | 7.2 |
-| M2 | 3.4 | 2.9 | 4.0 |
-| R2, RL and Rs | 2.9 | 2.6 | 3.3 |
-| M1 and M1R | 2.2 | 1.9 | 2.4 |
-| REF filter | 2.0 | 1.7 | 2.3 |
-| M1, M1R, M2, R2, RL and Rs together (.noise) | 5.0 | 4.3 | 5.7 |
-| the same devices, model estimate | 4.4 | 3.9 | 5.0 |
-
-The figures are in nV/rtHz (model bench, three corners, schematic).
+The terms are in nH. The tail's lead takes 90 to 134 nH off at 100 MHz, and the return node,
+whose impedance is close to RL, adds more than K C. C at L holds 213 fF of cmim at tt (C1 to C4
+to VSS and CN to VBT) of its 600 fF. Halving the four units of C moves L by 4.0 nH at each locked
+corner (9.1% at tt) and leaves Re(Zin) where it was (scratch decks on the extraction). The
+model stays within 15% of the circuit at 20 MHz, where the three gate lines move L most.
 
     python3 -m odenic.model --g1 8e-3 --g2 8e-3 --r2 500 --c 0.55e-12 --rl 260
 
@@ -304,45 +293,19 @@ prints L and Re at 100 MHz of the ideal inverter. Its optional parasitic terms d
 
 The datasheet for the tile integrator is doc/datasheet.md.
 
-## Use
-
-A fresh machine needs the kit under `$PDK_ROOT`, ngspice, xschem, KLayout, Magic, netgen and
-`signoff` on the path.
-The first command sets up the Python packages and runs the main job, the zin bench at tt,
-which writes `zin.s1p` and prints the inductance and resistance. The second runs the tests.
-
-    python3 -m pip install -r requirements.txt && make zin
-    make test
-
-`.ci/run` installs what it uses, builds the netlists and the core's GDS, runs `make rules` and
-`make test`, and then `signoff run` on every configuration in `signoff/`.
-
-| target | what it does |
-|---|---|
-| `make netlists` | netlists the xschem leaf cells into build/netlist |
-| `make zin` | the zin bench at tt through `signoff sim` |
-| `make layout` | the core's GDS into build/gds, from layout/odenic_core.py |
-| `make rules` | LU.b and the wide-line spacing rules on every drawn cell, by layout/rules.py |
-| `make test` | the tests of the S11-to-Zin measurement, the model and its bench, the rule script, the drive table and the plots' readers |
-| `make supply` | the whole supply current from 3.0 to 3.6 V at ff_hot (.dc) |
-| `make weights` | the inductance added per picofarad at each core node, at every corner |
-| `make crossings` | zin, wake and por_1us at the eight crossings of passive and transistor corners |
-| `make headroom` | the saturation margin of every device that must be saturated, over the worst-case set |
-| `make mismatch_cold` | the 20 mismatch samples of zin at ss_cold with the pad at 1.17 V |
-| `make budget` | the extracted capacitance of each core net beside its wiring budget |
-| `make prelayout` | zin at the three corners on the extracted core with the kit's pre-layout gate fringe |
-| `make drive` | the step bench at the three corners with the port's source resistance from 50 ohm to 2 kohm |
-| `make levels` | zin at the three corners over seven pad levels and three supplies, for doc/levels.png |
-| `make plots` | doc/zin.png and doc/wake.png from the zin and wake runs of the last sign-off, doc/levels.png from the log of `make levels`, and doc/odenic_core.png |
-
 ## Sign-off
 
 The project needs `signoff`, the tested sign-off command of these machines. Only a last line
 of SIGNOFF PASS is signed off. The configuration of the whole circuit is `signoff/odenic.toml`,
-which includes the locked limits `signoff/odenic.limits.toml` and simulates the core from its
-extraction. The drawn core's configuration is `signoff/odenic_core.toml`, which includes the
-locked `signoff/odenic_core.limits.toml` and judges DRC, LVS and L on the core alone. Items not met or not built yet
-are listed with their reasons in `signoff/pending`, which CI prints.
+which includes the locked limits `signoff/odenic.limits.toml` and simulates the core from the
+netlist that `make extracted` makes from signoff's own extraction. That extraction gives every
+device pre_layout=0, which takes out gate charge that Magic's rules for this kit do not give
+back, so the sign-off netlist keeps the kit's default gate model and `make bound` runs signoff's
+own netlist beside it (design notes, "The bound without the gate's fringe"). The drawn core's
+configuration is `signoff/odenic_core.toml`, which includes the locked
+`signoff/odenic_core.limits.toml`. The locked limits of the bias, input, power-down and top cells
+stand in `signoff/` as copies until those cells are drawn. Items not met or not built yet are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Files
 
@@ -352,15 +315,17 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | cells/odenic.spice | the top cell |
 | layout/odenic_core.py | the core's layout script |
 | layout/rules.py | LU.b and the wide-line spacing rules, measured on a GDS |
-| benches/*.sp | the testbenches |
+| benches/*.sp | the testbenches, with the reference environment in benches/environment.sp |
+| odenic/environment.py | the reference environment for the Python benches, read from benches/environment.sp |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
 | odenic/model.py | the impedance model and its noise, with a command line |
 | odenic/model_bench.py | the model bench: block simulations at the corner, the model's parameters and terms, and the comparison with the whole circuit |
 | doc/datasheet.md | the datasheet for the tile integrator |
+| doc/results_table.py | the generator of the README's results block |
 | doc/plot_*.py | the generators of the committed plots |
-| sweeps/ | the scratch configurations of the crossing corners and of the pre-layout bound, and the scripts that tabulate the sweeps |
-| tests/ | tests of the measurement, the model and its bench, the rule script, the drive table and the plots' readers, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
-| doc/design_plan.md | the plan of the bias-set core |
+| sweeps/ | the configurations of the range, the crossings and the bound, and the scripts that tabulate the sweeps |
+| tests/ | tests of the measurement, the model and its bench, the rule script, the sweep tables and the plots' readers, with their cases and the planted faults; the GDS cases are written at test time by tests/cases/make_layout_cases.py and are not committed |
+| doc/design_plan.md | the plan of the centred design point |
 | doc/design_review.rst | the reviews of the plan and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |
 | doc/results.md | results of the sweeps and checks that run outside sign-off |

@@ -79,9 +79,56 @@ cascodes M1C and M1RC brought the core to 0.15 to 0.25%, and the whole cell read
 
 ### L follows the pair's balance
 
-A 20 mV offset between REF and the pad moves L from -42.1 to -30.8 or -57.6 nH at tt, and at
-ss_cold to -70.8 nH (zin bench, refoffset), because the lead of the tail capacitor follows the
-balance of the pair. The own rows at 20 mV hold, and the datasheet states the sensitivity.
+A 20 mV offset between REF and the pad moves L at tt from -43.9 nH to -29.7 or -59.9 nH, and at
+ss_cold to -63.2 nH (zin bench, refoffset, core extracted), because the lead of the tail
+capacitor follows the balance of the pair. The own rows at 20 mV hold at the three locked
+corners, and the datasheet states the sensitivity. At the ends of make range the same offset
+takes L to -82.1 nH (ff MOS, wcs passives, 85 C, 3.0 V, pad 1.3 V, REF 20 mV high) and to
+-20.1 nH (ff MOS, typical passives, -40 C, 3.6 V, pad 1.3 V, REF 20 mV low), in one run of the
+zin bench with those two points added as corners, and to -85.9 nH at the first point with the
+pad at 1.43 V (make mismatch_worst). That stands in signoff/pending.
+
+### The bound without the gate's fringe
+
+On signoff's own extraction, whose devices carry pre_layout=0, the retuned core gives -16.4,
+-21.4 and -14.8 nH at tt, ss_cold and ff_hot (make bound), against -43.9, -45.1 and -47.5 nH on
+the sign-off netlist. Setting pre_layout=0 on one group of devices at a time (scratch decks on
+the extraction, tt) moves L by +14.0 nH through M2, +11.0 nH through the pair, +4.0 nH through
+M2C, +1.9 nH through M1C and -4.1 nH through MT. The gate charge that the bound removes sits in
+the negative terms, while the tail's lead of about +110 nH comes from the cmim CLEAD and stays,
+so L loses two thirds of its size. A lead that shrinks with the gate charge needs a MOS
+capacitor of the pair's and M2's length. Three attempts, each a scratch deck that substitutes
+the lead and the trim C into the extraction and runs the zin bench's reference environment:
+
+1. CLEAD retuned as a cmim alone (the drawn design). The bound gives -16.4, -21.4 and -14.8 nH,
+   while make range holds with 13.5% margin on L.
+2. CLEAD replaced by an sg13_hv_pmos of 700/0.45 um from t to VDD, in strong inversion at every
+   corner, with C at 3.0 um a unit. The bound gives -35.2, -42.3 and -28.5 nH and the sign-off
+   netlist -41.5 nH at tt, but the lead now follows the MOS corner and no longer the cmim at L:
+   L(300)/L(50) reads 1.378 at ff_hot and 1.525 at ss MOS, bcs passives, 85 C, 3.6 V, 1.17 V,
+   L(20)/L(100) 0.645 at ff_hot, and L -77.2 nH at ss MOS, wcs passives, 85 C, 3.0 V, 1.43 V.
+3. A mixed lead, searched over 17 pairs of cmim side and pMOS width with C from 3.0 to 4.0 um.
+   The best, a cmim of 18 um, a pMOS of 475/0.45 um and C at 3.8 um, gives -32.2, -38.6 and
+   -27.2 nH on the bound and -45.4 nH at tt on the sign-off netlist, but L(300)/L(50) reads 1.322
+   at ss MOS, bcs passives, 85 C, 3.6 V, 1.17 V and L -79.0 nH at ss MOS, wcs passives, 85 C,
+   3.0 V, 1.43 V.
+
+A lead that tracks the gate model follows the MOS corner and leaves the cmim at L uncompensated,
+and a lead that tracks the cmim leaves the gate model uncompensated. The core keeps the cmim
+lead, and the bound stands in signoff/pending as out of reach with this core. Holding both needs
+L made of less device capacitance, which means smaller loop-phase and node-X terms before a
+larger share of cmim.
+
+### The passive corners crossed
+
+With the rppd and cmim at opposite corners, which the review of the plan added and neither the
+locked corners nor make range carry, L reads -79.8 nH at ss MOS, rppd wcs, cmim bcs, 85 C, 3.0 V
+and the pad at 1.43 V, and -21.3 nH at ff MOS, rppd bcs, cmim wcs, -40 C, 3.6 V, 1.17 V.
+L(300)/L(50) reads 1.389 at ff MOS, rppd bcs, cmim wcs, 85 C, 3.6 V, 1.17 V (scratch decks on the
+extraction). The cmim corner acts on the whole lead, while RL and the return follow the rppd
+corner. The two lead attempts above move these points to -70.9, -22.0 nH and 1.321 (pMOS lead)
+and -77.8, -24.0 nH and 1.246 (mixed lead), so neither closes them. They stand in
+signoff/pending.
 
 ## Model
 
@@ -180,7 +227,8 @@ extraction leaves out, so C went back to its designed size, now as four units of
 and ff_hot, and `make prelayout`, the extracted core with pre_layout=1, gives -52.7, -63.7 and
 -47.7 nH, with its 20 mismatch samples at ss_cold from -73.7 to -57.8 nH. Both meet every
 locked row of L at the three corners, and the specification's -45 nH at tt lies between them.
-The pending row gate_fringe keeps the question open.
+The sign-off now runs on this extraction with pre_layout=0 taken out (make extracted), and
+signoff's own netlist is kept as a bound ("The bound without the gate's fringe").
 
 ### First layout faults
 

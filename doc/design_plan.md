@@ -274,3 +274,50 @@ The core draws 3.08 mA at tt against 4.35 mA before. With about 0.55 mA for the 
 the tail's reference, the cell uses about 12 mW at 3.3 V against the aim of 10 mW. A lower I2
 saves power but leaves the pad further below REF, which starves one half of the pair at the slow
 and cold corner.
+
+## As built
+
+The product's netlists, retuned on the sign-off netlist of the drawn core, differ from the sizes
+above in these devices. The design notes give the reasons.
+
+| device | plan | as built |
+|---|---|---|
+| C_T (CLEAD) | cap_cmim 27.2 x 27.2 um | cap_cmim 32 x 32 um |
+| Cn (CN) | cap_cmim 6.6 x 6.6 um | cap_cmim 9.5 x 9.5 um (135 fF) |
+| RL | rppd 4/2.94 um | rppd 4/3.1 um (218 ohm) |
+| M2C | 100/0.45 um | 180/0.45 um, 36 fingers |
+| MBT feed | twelve loop units through RF | three loop units (65 uA at tt) and a VGS/R branch (0.21 mA), no RF |
+| VBP sink | MNR and MNRC, four loop units | MNR 128/3 um with no cascode, a mirror of the VGS/R branch |
+| VBN | follower of REF | pMOS follower MBF of REFF, with MNF of two M3 units and an 18 x 18 um cmim |
+
+The operating point at tt (operating point of the schematic netlists, reference environment)
+and the model bench's parameters (tt, core extracted):
+
+| quantity | value |
+|---|---|
+| tail current | 0.95 mA |
+| M1, M1R | 0.43 mA, 0.52 mA |
+| I2 | 1.80 mA |
+| whole supply current | 3.60 mA, 11.9 mW at 3.3 V (3.29 mA at ss_cold, 3.93 mA at ff_hot) |
+| X, t, L, n2, VBT, VBN, VBP | 1.282, 0.447, 2.137, 2.385, 0.293, 2.052, 0.904 V |
+| g1, g2 | 2.80, 6.20 mS |
+| K, RL, C at L, of which cmim | 61.5 kohm^2, 218 ohm, 600 fF, 213 fF |
+| L, Re, L(300)/L(50), L(20)/L(100) | -43.9 nH, -232.1 ohm, 0.952, 1.036 (zin bench, core extracted) |
+
+| term at tt (model bench, core extracted) | value | plan's budget |
+|---|---|---|
+| inverter, K C at L | -36.9 nH | -25 to -33 nH |
+| return and tail's lead (CLEAD) | -53.2 and +110.2 nH, +57.0 nH together | +15 to +25 nH |
+| bridge | -0.1 nH | -1 nH or less |
+| node X | -21.1 nH | -17 nH or less |
+| loop phase | -41.1 nH | -16 nH or less |
+| reference, tail and cascode gates | -2.2 nH | not budgeted |
+| pad | -1.7 nH | -2 nH or less |
+| model, whole circuit | -46.1, -43.9 nH | 15% |
+
+The model now gives the loop phase and node X their own terms with the pair's halves, so the
+plan's budgets, which held part of the lead in those two terms, do not compare one for one. The
+lead and the terms it cancels are each two to three times the plan's, and L is their difference,
+which is why signoff's own extraction with pre_layout=0 moves L by two thirds (design notes, "The
+bound without the gate's fringe"). The cmim carries 28.4% of C at L, and the whole cell takes
+11.9 mW at tt against the aim of 10 mW.

@@ -1,9 +1,220 @@
 # Results outside the sign-off rows
 
 These runs were made with `signoff sim`, with the core simulated from its extracted layout
-(Magic, capacitance only) and the bias, input and power-down cells from their schematics with
-estimated wire loads, and with the pad and REF at 1.3 V (1.17 to 1.43 V), unless a section says
-otherwise. The rows of the specification and the project's own rows are in the README.
+(Magic, capacitance only, with the kit's default gate model, `make extracted`) and the bias,
+input and power-down cells from their schematics with estimated wire loads, and with the pad and
+REF at 1.3 V (1.17 to 1.43 V), unless a section says otherwise. The rows of the specification and
+the project's own rows are in the README.
+
+## The operating range
+
+`make range` runs the zin bench through `signoff sim sweeps/range.toml zin`, which includes
+`signoff/odenic.toml` and adds its own corners. tt_typ, ss_typ and ff_typ are the three MOS
+corners with typical passives, each at -40, 27 and 85 C, 3.0, 3.3 and 3.6 V and the pad and REF at
+1.17, 1.3 and 1.43 V (81 points). The eight crossings of `make crossings` (slow MOS with bcs
+passives, fast MOS with wcs passives, each at -40 and 85 C and at 3.0 and 3.6 V) run at the three
+pad levels (24 points). `sweeps/range.py` marks each point against the windows of the l_100m,
+l_ratio and re_100m rows. All 105 points lie inside.
+
+| figure | worst value | where | margin to the nearer limit |
+|---|---|---|---|
+| l_100m_nh | -64.86 | ff_wcs_hot_3v0 1.43 | 13.5% |
+| l_ratio_300_50 | 1.234 | ss_bcs_hot_3v6 1.17 | 5.1% |
+| re_100m_ohm | -165.8 | ff_typ -40 3.6 1.43 | 10.5% |
+
+The worst L and the worst Re(Zin) lie at points that no locked corner carries, since ff_wcs_hot
+pairs fast MOS with wcs passives and ff_typ has typical passives. The own rows l_100m_range_worst
+and re_100m_range_worst hold the nearest points that the locked corners reach: ss_cold at 85 C,
+3.0 V and 1.43 V, and ff_hot at -40 C, 3.6 V and 1.43 V.
+
+| corner | temp (C) | vdd (V) | vpad (V) | L (nH) | L(300)/L(50) | Re (ohm) | windows |
+|---|---|---|---|---|---|---|---|
+| tt_typ | -40 | 3.0 | 1.17 | -35.6 | 0.942 | -194.3 | inside |
+| tt_typ | -40 | 3.0 | 1.3 | -35.8 | 0.883 | -184.7 | inside |
+| tt_typ | -40 | 3.0 | 1.43 | -36.8 | 0.834 | -177.3 | inside |
+| tt_typ | -40 | 3.3 | 1.17 | -34.7 | 0.949 | -193.3 | inside |
+| tt_typ | -40 | 3.3 | 1.3 | -34.7 | 0.890 | -183.6 | inside |
+| tt_typ | -40 | 3.3 | 1.43 | -35.3 | 0.843 | -176.1 | inside |
+| tt_typ | -40 | 3.6 | 1.17 | -34.0 | 0.954 | -192.4 | inside |
+| tt_typ | -40 | 3.6 | 1.3 | -34.0 | 0.894 | -182.7 | inside |
+| tt_typ | -40 | 3.6 | 1.43 | -34.4 | 0.846 | -175.1 | inside |
+| tt_typ | 27 | 3.0 | 1.17 | -44.0 | 1.017 | -242.4 | inside |
+| tt_typ | 27 | 3.0 | 1.3 | -45.5 | 0.939 | -233.5 | inside |
+| tt_typ | 27 | 3.0 | 1.43 | -47.7 | 0.876 | -226.7 | inside |
+| tt_typ | 27 | 3.3 | 1.17 | -42.8 | 1.030 | -241.1 | inside |
+| tt_typ | 27 | 3.3 | 1.3 | -43.9 | 0.952 | -232.1 | inside |
+| tt_typ | 27 | 3.3 | 1.43 | -45.6 | 0.890 | -225.0 | inside |
+| tt_typ | 27 | 3.6 | 1.17 | -41.9 | 1.038 | -240.0 | inside |
+| tt_typ | 27 | 3.6 | 1.3 | -43.0 | 0.959 | -230.9 | inside |
+| tt_typ | 27 | 3.6 | 1.43 | -44.4 | 0.897 | -223.8 | inside |
+| tt_typ | 85 | 3.0 | 1.17 | -53.5 | 1.082 | -294.4 | inside |
+| tt_typ | 85 | 3.0 | 1.3 | -56.1 | 0.986 | -286.4 | inside |
+| tt_typ | 85 | 3.0 | 1.43 | -59.6 | 0.908 | -280.2 | inside |
+| tt_typ | 85 | 3.3 | 1.17 | -51.8 | 1.101 | -292.7 | inside |
+| tt_typ | 85 | 3.3 | 1.3 | -54.0 | 1.006 | -284.5 | inside |
+| tt_typ | 85 | 3.3 | 1.43 | -56.7 | 0.930 | -278.1 | inside |
+| tt_typ | 85 | 3.6 | 1.17 | -50.7 | 1.113 | -291.3 | inside |
+| tt_typ | 85 | 3.6 | 1.3 | -52.7 | 1.017 | -283.0 | inside |
+| tt_typ | 85 | 3.6 | 1.43 | -55.2 | 0.941 | -276.5 | inside |
+| ss_typ | -40 | 3.0 | 1.17 | -39.5 | 0.950 | -209.3 | inside |
+| ss_typ | -40 | 3.0 | 1.3 | -39.3 | 0.893 | -198.1 | inside |
+| ss_typ | -40 | 3.0 | 1.43 | -39.9 | 0.845 | -189.5 | inside |
+| ss_typ | -40 | 3.3 | 1.17 | -38.4 | 0.959 | -208.2 | inside |
+| ss_typ | -40 | 3.3 | 1.3 | -37.8 | 0.903 | -196.9 | inside |
+| ss_typ | -40 | 3.3 | 1.43 | -37.9 | 0.857 | -188.1 | inside |
+| ss_typ | -40 | 3.6 | 1.17 | -37.7 | 0.965 | -207.3 | inside |
+| ss_typ | -40 | 3.6 | 1.3 | -37.0 | 0.908 | -196.0 | inside |
+| ss_typ | -40 | 3.6 | 1.43 | -36.9 | 0.862 | -187.2 | inside |
+| ss_typ | 27 | 3.0 | 1.17 | -47.4 | 1.034 | -257.0 | inside |
+| ss_typ | 27 | 3.0 | 1.3 | -48.4 | 0.955 | -246.7 | inside |
+| ss_typ | 27 | 3.0 | 1.43 | -50.5 | 0.889 | -238.7 | inside |
+| ss_typ | 27 | 3.3 | 1.17 | -45.9 | 1.050 | -255.6 | inside |
+| ss_typ | 27 | 3.3 | 1.3 | -46.4 | 0.973 | -245.1 | inside |
+| ss_typ | 27 | 3.3 | 1.43 | -47.7 | 0.911 | -237.0 | inside |
+| ss_typ | 27 | 3.6 | 1.17 | -45.0 | 1.059 | -254.5 | inside |
+| ss_typ | 27 | 3.6 | 1.3 | -45.4 | 0.982 | -244.0 | inside |
+| ss_typ | 27 | 3.6 | 1.43 | -46.3 | 0.920 | -235.8 | inside |
+| ss_typ | 85 | 3.0 | 1.17 | -56.3 | 1.109 | -308.1 | inside |
+| ss_typ | 85 | 3.0 | 1.3 | -58.5 | 1.010 | -298.9 | inside |
+| ss_typ | 85 | 3.0 | 1.43 | -61.9 | 0.927 | -291.8 | inside |
+| ss_typ | 85 | 3.3 | 1.17 | -54.3 | 1.134 | -306.3 | inside |
+| ss_typ | 85 | 3.3 | 1.3 | -55.8 | 1.037 | -296.9 | inside |
+| ss_typ | 85 | 3.3 | 1.43 | -58.1 | 0.959 | -289.6 | inside |
+| ss_typ | 85 | 3.6 | 1.17 | -53.1 | 1.148 | -305.0 | inside |
+| ss_typ | 85 | 3.6 | 1.3 | -54.4 | 1.051 | -295.5 | inside |
+| ss_typ | 85 | 3.6 | 1.43 | -56.3 | 0.973 | -288.0 | inside |
+| ff_typ | -40 | 3.0 | 1.17 | -33.0 | 0.928 | -182.5 | inside |
+| ff_typ | -40 | 3.0 | 1.3 | -33.8 | 0.867 | -174.3 | inside |
+| ff_typ | -40 | 3.0 | 1.43 | -35.0 | 0.820 | -168.0 | inside |
+| ff_typ | -40 | 3.3 | 1.17 | -32.2 | 0.934 | -181.5 | inside |
+| ff_typ | -40 | 3.3 | 1.3 | -32.8 | 0.873 | -173.2 | inside |
+| ff_typ | -40 | 3.3 | 1.43 | -33.8 | 0.825 | -166.8 | inside |
+| ff_typ | -40 | 3.6 | 1.17 | -31.6 | 0.939 | -180.5 | inside |
+| ff_typ | -40 | 3.6 | 1.3 | -32.1 | 0.876 | -172.2 | inside |
+| ff_typ | -40 | 3.6 | 1.43 | -33.1 | 0.828 | -165.8 | inside |
+| ff_typ | 27 | 3.0 | 1.17 | -42.3 | 0.993 | -231.4 | inside |
+| ff_typ | 27 | 3.0 | 1.3 | -44.2 | 0.915 | -223.8 | inside |
+| ff_typ | 27 | 3.0 | 1.43 | -46.7 | 0.855 | -217.9 | inside |
+| ff_typ | 27 | 3.3 | 1.17 | -41.2 | 1.003 | -230.1 | inside |
+| ff_typ | 27 | 3.3 | 1.3 | -42.9 | 0.925 | -222.3 | inside |
+| ff_typ | 27 | 3.3 | 1.43 | -45.0 | 0.866 | -216.3 | inside |
+| ff_typ | 27 | 3.6 | 1.17 | -40.4 | 1.010 | -228.9 | inside |
+| ff_typ | 27 | 3.6 | 1.3 | -42.0 | 0.931 | -221.1 | inside |
+| ff_typ | 27 | 3.6 | 1.43 | -44.0 | 0.871 | -215.0 | inside |
+| ff_typ | 85 | 3.0 | 1.17 | -52.6 | 1.044 | -284.6 | inside |
+| ff_typ | 85 | 3.0 | 1.3 | -55.7 | 0.952 | -277.6 | inside |
+| ff_typ | 85 | 3.0 | 1.43 | -59.5 | 0.881 | -272.4 | inside |
+| ff_typ | 85 | 3.3 | 1.17 | -51.1 | 1.059 | -282.8 | inside |
+| ff_typ | 85 | 3.3 | 1.3 | -53.9 | 0.967 | -275.7 | inside |
+| ff_typ | 85 | 3.3 | 1.43 | -57.1 | 0.896 | -270.3 | inside |
+| ff_typ | 85 | 3.6 | 1.17 | -50.0 | 1.069 | -281.3 | inside |
+| ff_typ | 85 | 3.6 | 1.3 | -52.7 | 0.976 | -274.1 | inside |
+| ff_typ | 85 | 3.6 | 1.43 | -55.7 | 0.904 | -268.6 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.17 | -33.6 | 1.027 | -201.8 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.3 | -33.6 | 0.958 | -191.4 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.43 | -34.4 | 0.898 | -183.5 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.17 | -31.8 | 1.049 | -199.7 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.3 | -31.3 | 0.981 | -189.3 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.43 | -31.3 | 0.924 | -181.1 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.17 | -50.9 | 1.179 | -299.0 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.3 | -53.2 | 1.065 | -290.9 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.43 | -56.8 | 0.969 | -284.7 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.17 | -47.5 | 1.234 | -295.7 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.3 | -48.7 | 1.123 | -287.1 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.43 | -50.5 | 1.034 | -280.3 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.17 | -37.9 | 0.888 | -188.1 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.3 | -38.7 | 0.835 | -179.6 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.43 | -40.1 | 0.794 | -173.1 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.17 | -36.5 | 0.896 | -186.1 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.3 | -37.1 | 0.842 | -177.5 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.43 | -38.1 | 0.801 | -170.9 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.17 | -57.3 | 1.023 | -291.2 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.3 | -60.7 | 0.935 | -283.9 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.43 | -64.9 | 0.866 | -278.5 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.17 | -54.8 | 1.045 | -288.0 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.3 | -57.8 | 0.955 | -280.6 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.43 | -61.3 | 0.886 | -274.9 | inside |
+
+## Mismatch at the worst point of the range
+
+`make mismatch_worst` runs the 20 fixed-seed samples of the zin bench at ff_wcs_hot_3v0 with the
+pad and REF at 1.43 V, the point of the range with the largest magnitude of L. L at 100 MHz spans
+-67.62 to -60.24 nH, mean -64.27 nH, sigma 2.19 nH (3.40% of the mean), inside the -75 to -25 nH
+limit. The same run gives L(300)/L(50) from 0.848 to 0.885 and Re(Zin) from -282.2 to -266.2 ohm
+over the samples. Its own rows at that point read -85.9 nH with REF 20 mV above the pad, which
+stands in signoff/pending.
+
+## The bound on signoff's own extraction
+
+`make bound` runs the zin bench with its mismatch samples at the three corners on signoff's own
+extraction of the core, whose devices carry pre_layout=0 (`sweeps/bound.toml`). It misses the
+l_100m row at every corner, and the row l_100m_bound in signoff/pending holds it. The design notes
+give the cause and three attempts.
+
+| corner | L (nH) | L(300)/L(50) | L(20)/L(100) | Re(Zin) (ohm) | L, 20 mismatch samples (nH) | sign-off L (nH) |
+|---|---|---|---|---|---|---|
+| tt | -16.4 | 1.313 | 1.207 | -234.5 | -19.1 to -14.5 | -43.9 |
+| ss_cold | -21.4 | 0.985 | 1.526 | -206.7 | -24.2 to -19.1 | -45.1 |
+| ff_hot | -14.8 | 1.876 | 0.551 | -269.7 | -17.8 to -12.8 | -47.5 |
+
+Setting pre_layout=0 on one group of devices at a time (scratch decks on the extraction, tt)
+moves L by +14.0 nH through M2, +11.0 nH through the pair, +4.0 nH through M2C, +1.9 nH through
+M1C and -4.1 nH through MT. Re(Zin) moves by less than 3 ohm.
+
+## The cmim's share of C at L
+
+The model bench prints the cmim at L (C1 to C4 to VSS and CN to VBT) and its share of C at L:
+212.6 fF, 28.4%, at tt, 29.1% at ss_cold and 25.0% at ff_hot, against an aim of 20% or more. In
+scratch decks that set the four units of C to half their area in the extraction, L at 100 MHz
+moves from -43.9 to -39.9 nH at tt, from -45.1 to -41.0 nH at ss_cold and from -47.5 to -43.6 nH
+at ff_hot, 4.0 nH (8.4 to 9.1%) at each, while Re(Zin) moves by less than 0.1 ohm and L(20)/L(100)
+by 0.03 at most.
+
+## Headroom
+
+`make headroom` runs `benches/headroom.sp`, one operating point of the whole circuit in the
+reference environment, on the schematic netlists, because it reads the device operating points
+by their schematic names. For each device that must stay saturated it prints the magnitude of
+VDS less that of the saturation voltage, in mV, from the vds and vdss values of the PSP device
+inside the kit's MOS subcircuit. The runs cover tt, ss_cold, ff_hot and the eight crossing
+corners at 3.0 and 3.6 V and the pad at 1.17, 1.3 and 1.43 V. Every device keeps 106.7 mV or
+more, against the target of 100 mV. The table gives each device's smallest margin.
+
+| device | smallest margin (mV) | corner | vdd (V) | vpad (V) |
+|---|---|---|---|---|
+| bias_mvpr | 106.7 | ss_cold | 3.0 | 1.3 |
+| bias_mvpm | 110.4 | ss_cold | 3.0 | 1.17 |
+| bias_m1 | 111.7 | ff_wcs_cold_3v0 | 3.0 | 1.17 |
+| bias_mvpo | 113.3 | ss_cold | 3.0 | 1.17 |
+| bias_m1c | 121.8 | ff_hot | 3.6 | 1.17 |
+| bias_mvpmc | 126.7 | ff_hot | 3.6 | 1.17 |
+| core_mt | 130.3 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m2 | 142.0 | ff_wcs_cold_3v0 | 3.0 | 1.17 |
+| bias_mvu | 148.7 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m3 | 149.9 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m4 | 152.2 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m5 | 152.9 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mnr | 158.2 | ss_bcs_cold_3v0 | 3.0 | 1.17 |
+| bias_m3c | 188.4 | ff_wcs_hot_3v0 | 3.6 | 1.17 |
+| core_m2c | 199.0 | ss_bcs_cold_3v0 | 3.0 | 1.43 |
+| bias_mnf | 246.6 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
+| bias_mvuc | 247.6 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| core_m1r | 258.2 | ff_wcs_hot_3v0 | 3.0 | 1.43 |
+| core_m1 | 293.0 | ff_hot | 3.0 | 1.17 |
+| core_m1c | 348.7 | ss_bcs_cold_3v0 | 3.0 | 1.43 |
+| core_m2 | 358.7 | ff_hot | 3.0 | 1.43 |
+| core_m1rc | 451.7 | ss_bcs_cold_3v0 | 3.0 | 1.43 |
+| core_md | 606.2 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mbp | 657.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mvf | 697.6 | ss_bcs_cold_3v0 | 3.0 | 1.17 |
+| bias_mpr | 930.8 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m2c | 952.5 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mvprc | 1091.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_m4c | 1181.1 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mbn | 1265.8 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
+| bias_mvpoc | 1590.5 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
+| bias_m5c | 1610.8 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
+| bias_mbf | 1620.6 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
 
 ## Wiring budget of the drawn core
 
@@ -18,15 +229,15 @@ the core and puts each figure beside its budget.
 
 | net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |  |
 |---|---|---|---|---|---|---|
-| L | -124.4 | 15.0 | -1.87 | 24.44 | -3.04 | over |
-| X | -64.2 | 15.0 | -0.96 | 24.88 | -1.60 | over |
-| n2 | -41.2 | 15.0 | -0.62 | 41.66 | -1.72 | over |
-| n1 | -123.0 | 6.0 | -0.74 | 7.53 | -0.93 | over |
+| L | -124.4 | 15.0 | -1.87 | 25.14 | -3.13 | over |
+| X | -64.2 | 15.0 | -0.96 | 25.98 | -1.67 | over |
+| n2 | -41.2 | 15.0 | -0.62 | 41.68 | -1.72 | over |
+| n1 | -123.0 | 6.0 | -0.74 | 7.59 | -0.93 | over |
 | ret | -7.6 | none |  | 30.83 | -0.23 |  |
 | n1r | 46.1 | none |  | 11.84 | +0.55 | helps L |
-| s1 | 51.3 | none |  | 6.11 | +0.31 | helps L |
-| s1r | 40.7 | none |  | 9.90 | +0.40 | helps L |
-| t | 45.3 | none |  | 66.12 | +2.99 | helps L |
+| s1 | 51.3 | none |  | 6.20 | +0.32 | helps L |
+| s1r | 40.7 | none |  | 9.97 | +0.41 | helps L |
+| t | 45.3 | none |  | 67.03 | +3.04 | helps L |
 | X-L | -418.2 | 0.5 | -0.21 | 0.04 | -0.02 | within |
 | X-n1 | -414.7 | 1.0 | -0.41 | 3.80 | -1.58 | over |
 | L-n2 | -328.3 | 0.5 | -0.16 | 4.40 | -1.44 | over |
@@ -39,9 +250,9 @@ the core and puts each figure beside its budget.
 | L-s1 | -56.9 | 1.0 | -0.06 | 0.00 | -0.00 | within |
 | L-ret | -52.0 | 1.0 | -0.05 | 6.35 | -0.33 | over |
 | s1-n1 | -54.5 | none |  | 11.07 | -0.60 |  |
-| sum |  |  | -5.87 |  | -8.28 |  |
+| sum |  |  | -5.87 |  | -8.40 |  |
 
-Ten terms are over, and the sum is -8.28 nH against -5.87 nH. X to n1, X to s1 and L to n2 are
+Ten terms are over, and the sum is -8.40 nH against -5.87 nH. X to n1, X to s1 and L to n2 are
 mostly the kit devices' own first metal beside their gates. Magic gives each gate edge about
 0.023 fF per um to the metal strip on the diffusion beside it, which is 4.2 fF on each side of
 M1's 24 fingers of 7.5 um and 3.7 fF on each side of M2's 32 fingers of 5 um, whatever the
@@ -50,317 +261,133 @@ well (13.0 fF to VDD) and the L bus, 65 um of Metal2 from the first cascode to t
 the capacitor plates. n2 carries a 3 um bus over the well for the current density of I2, and
 M2's sixteen drain strips lie between source strips at VDD. L to ret comes from the interleaved
 M2 and MD, since the L and ret buses run 1 um apart. n1 to n1r comes from their buses, 0.6 um
-apart, and from the neighbouring cascode units. t, s1, s1r and n1r help L by +4.25 nH.
-
-At tt the zin bench gives -48.8 nH on the extraction, -42.1 nH on the extraction with its wiring
-capacitors taken out, -43.0 nH on the schematic with its estimates and -41.1 nH on the schematic
-without them. The drawn wiring thus adds -6.7 nH where the estimates carried -1.9 nH. At ss_cold
-with the pad at 1.17 V the extraction gives -60.1 nH against -52.2 nH on the schematic with its
-estimates.
-
-## The extracted core with the pre-layout gate fringe
-
-The extracted netlist gives its devices pre_layout=0, which removes the kit model's estimate of
-the capacitance between a gate and its own diffusion and contacts. Magic's extraction for this
-kit gives none of it back. `make prelayout` puts pre_layout=1 back into the same extracted
-netlist and runs the zin bench with its mismatch samples at the three corners
-(`sweeps/prelayout.toml`), as a bound on L.
-
-| corner | L (nH) | L(300)/L(50) | Re(Zin) (ohm) | L, 20 mismatch samples (nH) | sign-off L (nH) |
-|---|---|---|---|---|---|
-| tt | -52.7 | 0.896 | -167.8 | -57.8 to -49.7 | -37.4 |
-| ss_cold | -63.7 | 0.900 | -191.0 | -73.7 to -57.8 | -45.6 |
-| ff_hot | -47.7 | 0.894 | -156.8 | -50.8 to -45.8 | -33.6 |
-
-Both netlists meet every locked row of L at the three corners. Re(Zin) moves by about 1 ohm,
-because the fringe sits mostly on L and so moves the inductance only.
+apart, and from the neighbouring cascode units. t, s1, s1r and n1r help L by +4.32 nH.
 
 ## Whole supply current against VDD
 
 `make supply` sweeps VDD at ff_hot and prints the largest deviation of the whole supply current
-from its 3.6 V value over 3.07 to 3.6 V. The plan allows 1%, and por_100us at ff_hot needs 2% or
-less. Both are missed, and the own row supply_flat is pending.
+from its 3.6 V value over 3.07 to 3.6 V. The own row supply_flat holds the same figure at the
+three locked corners and both pad ends.
 
 | pad (V) | 3.07 V (mA) | 3.6 V (mA) | largest deviation |
 |---|---|---|---|
-| 1.17 | 5.653 | 6.221 | 9.13% |
-| 1.3 | 5.775 | 6.369 | 9.34% |
-| 1.43 | 5.850 | 6.476 | 9.67% |
-
-The tail and I2 follow the beta multiplier's current, which rises with VDD through
-channel-length modulation, and I2 takes it about twice through VSG2 = VSG(MD) + I1 RL. The
-design notes list the three attempts.
+| 1.17 | 3.774 | 3.798 | 0.63% |
+| 1.3 | 3.908 | 3.934 | 0.65% |
+| 1.43 | 4.029 | 4.056 | 0.68% |
 
 ## Inductance per picofarad at each node
 
 `make weights` adds 10 fF at one node or between two nodes at a time and reports the change of
-the inductance at 100 MHz, in nH per pF. The weight at L is the effective K, and the weights at
-X and the pad are about R_X^2 and (R_X - Rs)^2. The weight at n2 is the lag of M2's cascode. The
-weights at the pair's sources and the tail node t are positive, because capacitance there
-lowers the degeneration at RF. The return node ret is quiet, because MD carries the sum of both
-pair halves, and its weight is small.
+the inductance at 100 MHz, in nH per pF. The weight at L is the effective K, and the weights at X
+and the pad are about R_X^2 and (R_X - Rs)^2. The weight at n2 is the lag of M2's cascode. The
+weights at the pair's sources, the reference half's cascode node n1r and the tail node t are
+positive, because capacitance there lowers the degeneration at RF.
 
-| corner | L (nH) | L | X | pad | n2 | ret | s1 | s1r | t |
+| corner | L (nH) | L | X | pad | n2 | ret | n1 | s1 | s1r | t |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -43.9 | -107.0 | -57.8 | -53.1 | -35.9 | -7.3 | -98.0 | 48.4 | 39.1 | 43.1 |
+| ss_cold | -45.0 | -98.1 | -45.5 | -41.0 | -32.1 | -5.6 | -87.7 | 38.6 | 30.1 | 33.7 |
+| ff_hot | -47.5 | -117.8 | -75.2 | -70.2 | -41.2 | -9.2 | -112.8 | 61.1 | 50.8 | 55.2 |
+
+| corner | X to L | X to n1 | L to n2 | X to ret | L to VBP | X to s1 | n2 to ret | n1 to n1r | X to REFF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -37.4 | -159.2 | -31.3 | -27.8 | -23.2 | -1.8 | 32.5 | 22.0 | 26.7 |
-| ss_cold | -45.6 | -198.6 | -40.4 | -36.1 | -31.5 | -2.3 | 36.0 | 23.9 | 29.2 |
-| ff_hot | -33.6 | -135.5 | -27.2 | -24.3 | -19.1 | -1.6 | 31.2 | 21.7 | 25.9 |
-
-| corner | X to L | L to n2 | L to ret | L to s1 | X to s1 | X to ret | n2 to ret | X to REFF | L to VBP |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -346.9 | -313.5 | -110.2 | -70.2 | -59.4 | -66.1 | -51.6 | -119.7 | -85.6 |
-| ss_cold | -438.4 | -401.1 | -136.6 | -95.2 | -78.5 | -85.6 | -69.2 | -133.0 | -142.3 |
-| ff_hot | -297.9 | -264.3 | -93.8 | -56.4 | -50.4 | -57.4 | -43.0 | -114.7 | -48.3 |
-
-The trim capacitor C (four units of 1.15 um, about 8 fF) adds about 1.3 nH at tt.
-
-## Crossings of passives and transistors
-
-`make crossings` runs the zin, wake and por_1us benches through `signoff sim
-sweeps/crossings.toml BENCH --corner NAME --at vpad=1.17,1.3,1.43 --samples 0`, one run folder
-for each bench and corner. The configuration includes `signoff/odenic.toml`, so the core is
-extracted, and adds eight corners of its own. It lies outside `signoff/`, so CI does not run it.
-Slow transistors run with bcs resistors, capacitors and bipolars, and fast transistors with wcs
-ones, each at -40 C (cold) and 85 C (hot), at 3.0 V and 3.6 V, with EN at 1.08 V. A name such as
-ss_bcs_hot_3v0 gives the transistor corner, the passive corner, the temperature and the supply.
-Each of the 72 runs printed its figures.
-
-| corner | vpad (V) | l_100m_nh | re_100m_ohm | l_ratio_300_50 | wake_ns | settle_ns (wake) | p_active_mw | settle_us (por_1us) |
-|---|---|---|---|---|---|---|---|---|
-| ss_bcs_cold_3v0 | 1.17 | -37.6 | -187.8 | 1.007 | 56.4 | 64.2 | 10.44 | 0.01 |
-| ss_bcs_cold_3v0 | 1.3 | -39.9 | -190.4 | 0.962 | 56.7 | 64.5 | 10.89 | 0.01 |
-| ss_bcs_cold_3v0 | 1.43 | -41.1 | -191.1 | 0.946 | 56.5 | 64.3 | 11.24 | 0.01 |
-| ss_bcs_cold_3v6 | 1.17 | -30.5 | -164.7 | 1.033 | 91.8 | 111.8 | 14.24 | 0.18 |
-| ss_bcs_cold_3v6 | 1.3 | -32.0 | -166.0 | 0.989 | 92.2 | 112.2 | 14.84 | 0.18 |
-| ss_bcs_cold_3v6 | 1.43 | -32.6 | -165.8 | 0.976 | 91.7 | 113.7 | 15.32 | 0.18 |
-| ss_bcs_hot_3v0 | 1.17 | -35.2 | -176.1 | 1.118 | 127.3 | 149.3 | 13.14 | 0.00 |
-| ss_bcs_hot_3v0 | 1.3 | -53.5 | -234.9 | 1.001 | 132.5 | 152.5 | 14.48 | 0.00 |
-| ss_bcs_hot_3v0 | 1.43 | -65.6 | -257.6 | 0.931 | 132.4 | 152.4 | 14.85 | 0.00 |
-| ss_bcs_hot_3v6 | 1.17 | -28.5 | -154.8 | 1.120 | 94.5 | 116.5 | 17.58 | 0.17 |
-| ss_bcs_hot_3v6 | 1.3 | -40.7 | -199.5 | 0.983 | 98.6 | 120.6 | 19.31 | 0.17 |
-| ss_bcs_hot_3v6 | 1.43 | -46.2 | -210.7 | 0.923 | 98.0 | 122.0 | 19.84 | 0.17 |
-| ff_wcs_cold_3v0 | 1.17 | -33.7 | -143.8 | 0.913 | 118.7 | 144.7 | 9.95 | 0.03 |
-| ff_wcs_cold_3v0 | 1.3 | -34.0 | -142.3 | 0.903 | 118.5 | 144.5 | 10.29 | 0.03 |
-| ff_wcs_cold_3v0 | 1.43 | -34.5 | -141.5 | 0.894 | 118.9 | 144.9 | 10.56 | 0.03 |
-| ff_wcs_cold_3v6 | 1.17 | -20.4 | -99.8 | 1.319 | 84.2 | 99.7 | 20.34 | 0.17 |
-| ff_wcs_cold_3v6 | 1.3 | -20.9 | -99.6 | 1.295 | 83.9 | 99.7 | 21.06 | 0.17 |
-| ff_wcs_cold_3v6 | 1.43 | -21.5 | -99.4 | 1.274 | 84.3 | 100.2 | 21.62 | 0.17 |
-| ff_wcs_hot_3v0 | 1.17 | -43.1 | -171.5 | 0.873 | 110.3 | 138.3 | 13.52 | 0.02 |
-| ff_wcs_hot_3v0 | 1.3 | -45.4 | -173.7 | 0.855 | 110.2 | 138.2 | 13.82 | 0.02 |
-| ff_wcs_hot_3v0 | 1.43 | -48.2 | -176.8 | 0.839 | 109.7 | 137.7 | 14.03 | 0.02 |
-| ff_wcs_hot_3v6 | 1.17 | -34.8 | -150.9 | 0.894 | 85.6 | 111.6 | 18.06 | 0.19 |
-| ff_wcs_hot_3v6 | 1.3 | -35.7 | -151.0 | 0.881 | 85.5 | 111.5 | 18.50 | 0.19 |
-| ff_wcs_hot_3v6 | 1.43 | -36.5 | -150.9 | 0.871 | 85.7 | 111.8 | 18.83 | 0.19 |
-
-ff_wcs_cold misses limits. It gives Re(Zin) of -141.5 to -143.8 ohm at 3.0 V and -99 ohm at
-3.6 V, and at 3.6 V L of -20.4 to -21.5 nH and L(300)/L(50) up to 1.319, because the tail
-current is high there. ss_bcs_hot_3v0 gives -65.6 nH with the pad at 1.43 V, inside the limit on
-the sign-off netlist, but with the pre-layout gate fringe put back a run at that corner gives
--75.7 nH at 1.3 V and -91.3 nH at 1.43 V, because M2C leaves saturation at the low supply. Both
-are listed in signoff/pending. With the fringe put back, ff_wcs_cold at 3.6 V gives -29.3 nH and
-a ratio of 1.300. Every wake figure stays below 155 ns and every por_1us figure below 0.2 us.
-
-## Headroom
-
-`make headroom` runs `benches/headroom.sp`, one operating point of the whole circuit in the
-reference environment, on the schematic netlists, because it reads the device operating points
-by their schematic names. The drawn wiring does not move a dc point. For each device that must
-stay saturated it prints the magnitude of VDS less that of the saturation voltage, in mV, from
-the vds and vdss values of the PSP device inside the kit's MOS subcircuit. The runs cover tt,
-ss_cold, ff_hot and the eight crossing corners at 3.0 and 3.6 V and the pad at 1.17, 1.3 and
-1.43 V. The supply of `--at` replaces the corner's own, so 33 of the 66 cases are distinct. The
-bias devices M3, M4, M5 and M1 of the beta multiplier, MPR and MD keep 450 mV or more in every
-case.
-
-| device | smallest margin (mV) | corner | vdd (V) | vpad (V) |
-|---|---|---|---|---|
-| core_m2c | -97.0 | ff_hot | 3.0 | 1.43 |
-| core_mt | -81.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-| bias_mnr | -10.0 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-| core_m2 | 35.8 | ff_hot | 3.0 | 1.43 |
-| core_m1 | 374.9 | ff_hot | 3.0 | 1.43 |
-| bias_m1 | 457.5 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
-| core_md | 691.1 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
-| bias_m3 | 801.4 | ff_wcs_hot_3v0 | 3.0 | 1.17 |
-| core_m1r | 953.1 | ss_bcs_hot_3v0 | 3.0 | 1.43 |
-| bias_mpr | 1006.3 | ff_wcs_cold_3v0 | 3.0 | 1.17 |
-| bias_m2 | 1056.7 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-| bias_m4 | 1505.6 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-| bias_m5 | 1779.1 | ss_bcs_hot_3v0 | 3.0 | 1.17 |
-
-| corner | VDD (V) | pad (V) | M1 | M1R | MT | M2 | M2C | MD | bias MNR |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 | 1.17 | 882 | 1303 | 56 | 187 | 429 | 799 | 324 |
-| tt | 3.0 | 1.3 | 762 | 1185 | 154 | 161 | 310 | 804 | 324 |
-| tt | 3.0 | 1.43 | 648 | 1068 | 252 | 140 | 191 | 809 | 324 |
-| tt | 3.6 | 1.17 | 1387 | 1873 | 65 | 255 | 860 | 807 | 723 |
-| tt | 3.6 | 1.3 | 1264 | 1754 | 163 | 230 | 739 | 813 | 723 |
-| tt | 3.6 | 1.43 | 1147 | 1636 | 262 | 210 | 620 | 817 | 723 |
-| ss_cold | 3.0 | 1.17 | 1138 | 1392 | 56 | 240 | 722 | 878 | 579 |
-| ss_cold | 3.0 | 1.3 | 1018 | 1273 | 154 | 217 | 602 | 884 | 579 |
-| ss_cold | 3.0 | 1.43 | 903 | 1154 | 253 | 198 | 483 | 889 | 579 |
-| ss_cold | 3.6 | 1.17 | 1575 | 1942 | 56 | 333 | 1041 | 895 | 835 |
-| ss_cold | 3.6 | 1.3 | 1448 | 1822 | 154 | 304 | 920 | 900 | 835 |
-| ss_cold | 3.6 | 1.43 | 1328 | 1703 | 254 | 282 | 800 | 905 | 835 |
-| ff_hot | 3.0 | 1.17 | 603 | 1206 | 49 | 97 | 136 | 726 | 76 |
-| ff_hot | 3.0 | 1.3 | 485 | 1088 | 145 | 65 | 18 | 731 | 76 |
-| ff_hot | 3.0 | 1.43 | 375 | 972 | 243 | 36 | -97 | 736 | 76 |
-| ff_hot | 3.6 | 1.17 | 1088 | 1773 | 61 | 185 | 529 | 735 | 441 |
-| ff_hot | 3.6 | 1.3 | 964 | 1654 | 159 | 157 | 409 | 740 | 441 |
-| ff_hot | 3.6 | 1.43 | 849 | 1537 | 258 | 135 | 291 | 744 | 441 |
-| ss_bcs_cold_3v0 | 3.0 | 1.17 | 1019 | 1332 | 26 | 195 | 622 | 905 | 456 |
-| ss_bcs_cold_3v0 | 3.0 | 1.3 | 894 | 1212 | 123 | 168 | 502 | 911 | 456 |
-| ss_bcs_cold_3v0 | 3.0 | 1.43 | 777 | 1093 | 221 | 146 | 383 | 916 | 456 |
-| ss_bcs_cold_3v0 | 3.6 | 1.17 | 1527 | 1900 | 32 | 263 | 1056 | 914 | 854 |
-| ss_bcs_cold_3v0 | 3.6 | 1.3 | 1400 | 1780 | 130 | 234 | 934 | 920 | 854 |
-| ss_bcs_cold_3v0 | 3.6 | 1.43 | 1279 | 1660 | 229 | 211 | 814 | 925 | 854 |
-| ss_bcs_cold_3v6 | 3.0 | 1.17 | 1019 | 1332 | 26 | 195 | 622 | 905 | 456 |
-| ss_bcs_cold_3v6 | 3.0 | 1.3 | 894 | 1212 | 123 | 168 | 502 | 911 | 456 |
-| ss_bcs_cold_3v6 | 3.0 | 1.43 | 777 | 1093 | 221 | 146 | 383 | 916 | 456 |
-| ss_bcs_cold_3v6 | 3.6 | 1.17 | 1527 | 1900 | 32 | 263 | 1056 | 914 | 854 |
-| ss_bcs_cold_3v6 | 3.6 | 1.3 | 1400 | 1780 | 130 | 234 | 934 | 920 | 854 |
-| ss_bcs_cold_3v6 | 3.6 | 1.43 | 1279 | 1660 | 229 | 211 | 814 | 925 | 854 |
-| ss_bcs_hot_3v0 | 3.0 | 1.17 | 773 | 1216 | -81 | 234 | 228 | 850 | -10 |
-| ss_bcs_hot_3v0 | 3.0 | 1.3 | 577 | 1073 | 7 | 127 | 104 | 867 | -10 |
-| ss_bcs_hot_3v0 | 3.0 | 1.43 | 455 | 953 | 102 | 88 | -13 | 874 | -10 |
-| ss_bcs_hot_3v0 | 3.6 | 1.17 | 1275 | 1781 | -75 | 371 | 587 | 861 | 294 |
-| ss_bcs_hot_3v0 | 3.6 | 1.3 | 1077 | 1640 | 15 | 268 | 460 | 877 | 294 |
-| ss_bcs_hot_3v0 | 3.6 | 1.43 | 951 | 1519 | 111 | 236 | 340 | 883 | 294 |
-| ss_bcs_hot_3v6 | 3.0 | 1.17 | 773 | 1216 | -81 | 234 | 228 | 850 | -10 |
-| ss_bcs_hot_3v6 | 3.0 | 1.3 | 577 | 1073 | 7 | 127 | 104 | 867 | -10 |
-| ss_bcs_hot_3v6 | 3.0 | 1.43 | 455 | 953 | 102 | 88 | -13 | 874 | -10 |
-| ss_bcs_hot_3v6 | 3.6 | 1.17 | 1275 | 1781 | -75 | 371 | 587 | 861 | 294 |
-| ss_bcs_hot_3v6 | 3.6 | 1.3 | 1077 | 1640 | 15 | 268 | 460 | 877 | 294 |
-| ss_bcs_hot_3v6 | 3.6 | 1.43 | 951 | 1519 | 111 | 236 | 340 | 883 | 294 |
-| ff_wcs_cold_3v0 | 3.0 | 1.17 | 1053 | 1395 | 183 | 165 | 674 | 747 | 697 |
-| ff_wcs_cold_3v0 | 3.0 | 1.3 | 936 | 1277 | 283 | 146 | 554 | 752 | 697 |
-| ff_wcs_cold_3v0 | 3.0 | 1.43 | 823 | 1159 | 383 | 131 | 435 | 756 | 697 |
-| ff_wcs_cold_3v0 | 3.6 | 1.17 | 1237 | 1911 | 199 | 173 | 775 | 775 | 744 |
-| ff_wcs_cold_3v0 | 3.6 | 1.3 | 1104 | 1792 | 300 | 140 | 651 | 779 | 744 |
-| ff_wcs_cold_3v0 | 3.6 | 1.43 | 980 | 1674 | 401 | 115 | 529 | 783 | 744 |
-| ff_wcs_cold_3v6 | 3.0 | 1.17 | 1053 | 1395 | 183 | 165 | 674 | 747 | 697 |
-| ff_wcs_cold_3v6 | 3.0 | 1.3 | 936 | 1277 | 283 | 146 | 554 | 752 | 697 |
-| ff_wcs_cold_3v6 | 3.0 | 1.43 | 823 | 1159 | 383 | 131 | 435 | 756 | 697 |
-| ff_wcs_cold_3v6 | 3.6 | 1.17 | 1237 | 1911 | 199 | 173 | 775 | 775 | 744 |
-| ff_wcs_cold_3v6 | 3.6 | 1.3 | 1104 | 1792 | 300 | 140 | 651 | 779 | 744 |
-| ff_wcs_cold_3v6 | 3.6 | 1.43 | 980 | 1674 | 401 | 115 | 529 | 783 | 744 |
-| ff_wcs_hot_3v0 | 3.0 | 1.17 | 748 | 1282 | 92 | 167 | 244 | 691 | 207 |
-| ff_wcs_hot_3v0 | 3.0 | 1.3 | 632 | 1165 | 190 | 142 | 126 | 696 | 207 |
-| ff_wcs_hot_3v0 | 3.0 | 1.43 | 522 | 1049 | 288 | 119 | 10 | 700 | 207 |
-| ff_wcs_hot_3v0 | 3.6 | 1.17 | 1246 | 1852 | 103 | 240 | 668 | 699 | 603 |
-| ff_wcs_hot_3v0 | 3.6 | 1.3 | 1127 | 1735 | 202 | 217 | 548 | 704 | 603 |
-| ff_wcs_hot_3v0 | 3.6 | 1.43 | 1013 | 1618 | 301 | 199 | 429 | 708 | 603 |
-| ff_wcs_hot_3v6 | 3.0 | 1.17 | 748 | 1282 | 92 | 167 | 244 | 691 | 207 |
-| ff_wcs_hot_3v6 | 3.0 | 1.3 | 632 | 1165 | 190 | 142 | 126 | 696 | 207 |
-| ff_wcs_hot_3v6 | 3.0 | 1.43 | 522 | 1049 | 288 | 119 | 10 | 700 | 207 |
-| ff_wcs_hot_3v6 | 3.6 | 1.17 | 1246 | 1852 | 103 | 240 | 668 | 699 | 603 |
-| ff_wcs_hot_3v6 | 3.6 | 1.3 | 1127 | 1735 | 202 | 217 | 548 | 704 | 603 |
-| ff_wcs_hot_3v6 | 3.6 | 1.43 | 1013 | 1618 | 301 | 199 | 429 | 708 | 603 |
-
-The tail keeps 49 to 65 mV with the pad at 1.17 V at every locked corner, under the 100 mV
-target, because the pair's sources sit one VGS below the pad. M2C and M2 fall short at ff_hot
-with 3.0 V and the pad at 1.43 V. These cases are listed in signoff/pending.
-
-## Mismatch at ss_cold with the pad at 1.17 V
-
-`make mismatch_cold` runs the 20 fixed-seed samples of the zin bench at ss_cold with the pad and
-REF at 1.17 V. The inductance at 100 MHz spans -52.85 to -42.21 nH, mean -46.50 nH, sigma
-2.860 nH (6.15% of the mean), inside the -75 to -25 nH limit. The sensitivities that set the bias
-cell's sizes are in the design notes.
+| tt | -365.0 | -351.3 | -282.3 | -155.5 | -128.4 | -102.2 | -101.5 | -79.7 | -69.1 |
+| ss_cold | -312.4 | -297.1 | -258.6 | -123.4 | -118.7 | -84.2 | -89.6 | -71.3 | -51.2 |
+| ff_hot | -434.6 | -426.3 | -313.5 | -199.0 | -139.0 | -127.3 | -117.2 | -91.0 | -96.3 |
 
 ## Drive condition
 
 `make drive` runs the step bench through `signoff sim signoff/odenic.toml step --corner
-tt,ss_cold,ff_hot --at rsource=50,60,70,80,90,100,125,150,200,300,500,1000,2000 --samples 0`,
-with the core extracted and the bias, input and power-down cells from their schematics. The
-parameter rsource is the port's source resistance, 50 ohm by default. Beside settle_ns and
+tt,ss_cold,ff_hot --at rsource=50,60,70,80,90,100,125,150,200,300,500,1000,2000 --samples 0`.
+The parameter rsource is the port's source resistance, 50 ohm by default. Beside settle_ns and
 osc_pp_mv the bench prints pad_dc_v and i_supply_ma, the mean pad level and the mean supply
-current over the last 200 ns of the transient, where the pad really ends. `sweeps/drive.py`
-counts a point as stable where the step settles within 200 ns with at most 0.2 mV of
-oscillation, and where both the pad level and the supply current lie within 2% of their values
-at the same corner with the 50-ohm source. The boundary of a corner is the largest source
-resistance up to which every point from 50 ohm is stable.
+current over the last 200 ns of the transient. `sweeps/drive.py` counts a point as stable where
+the step settles within 200 ns with at most 0.2 mV of oscillation, and where both the pad level
+and the supply current lie within 2% of their values at the same corner with the 50-ohm source.
+The boundary of a corner is the largest source resistance up to which every point from 50 ohm is
+stable.
 
 | corner | source (ohm) | settle_ns | osc_pp_mv | pad_dc_v | pad change | i_supply_ma | supply change | stable |
 |---|---|---|---|---|---|---|---|---|
-| tt | 50 | 1.212 | 5.88e-09 | 1.3271 | +0.00% | 4.522 | +0.00% | yes |
-| tt | 60 | 1.198 | 3.59e-09 | 1.3290 | +0.14% | 4.533 | +0.25% | yes |
-| tt | 70 | 1.311 | 9.07e-09 | 1.3310 | +0.29% | 4.545 | +0.52% | yes |
-| tt | 80 | 1.299 | 6.51e-09 | 1.3333 | +0.47% | 4.559 | +0.82% | yes |
-| tt | 90 | 1.41 | 1.6e-08 | 1.3359 | +0.66% | 4.574 | +1.16% | yes |
-| tt | 100 | 1.533 | 1.23e-09 | 1.3387 | +0.87% | 4.591 | +1.54% | yes |
-| tt | 125 | 1.832 | 5.62e-08 | 1.3476 | +1.54% | 4.645 | +2.72% | no: supply +2.72% |
-| tt | 150 | 7.51 | 1.24e-08 | 1.3601 | +2.49% | 4.719 | +4.36% | no: pad +2.49%, supply +4.36% |
-| tt | 200 | 10.69 | 2.66e-08 | 1.4055 | +5.91% | 4.979 | +10.11% | no: pad +5.91%, supply +10.11% |
-| tt | 300 | 7.908 | 1.96e-08 | 1.5613 | +17.65% | 5.702 | +26.10% | no: pad +17.65%, supply +26.10% |
-| tt | 500 | 5.677 | 9.08e-08 | 1.7334 | +30.62% | 6.112 | +35.17% | no: pad +30.62%, supply +35.17% |
-| tt | 1000 | 1.833 | 8.1e-08 | 1.8949 | +42.79% | 6.224 | +37.65% | no: pad +42.79%, supply +37.65% |
-| tt | 2000 | 1.135 | 8.26e-08 | 2.0059 | +51.15% | 6.237 | +37.93% | no: pad +51.15%, supply +37.93% |
-| ss_cold | 50 | 1.173 | 8.18e-09 | 1.2781 | +0.00% | 2.934 | +0.00% | yes |
-| ss_cold | 60 | 1.166 | 8.11e-10 | 1.2677 | -0.81% | 2.878 | -1.92% | yes |
-| ss_cold | 70 | 1.166 | 5.69e-09 | 1.2564 | -1.70% | 2.818 | -3.98% | no: supply -3.98% |
-| ss_cold | 80 | 1.281 | 1.52e-08 | 1.2443 | -2.64% | 2.753 | -6.17% | no: pad -2.64%, supply -6.17% |
-| ss_cold | 90 | 1.285 | 8.86e-09 | 1.2312 | -3.67% | 2.685 | -8.49% | no: pad -3.67%, supply -8.49% |
-| ss_cold | 100 | 1.29 | 1.17e-08 | 1.2173 | -4.76% | 2.614 | -10.91% | no: pad -4.76%, supply -10.91% |
-| ss_cold | 125 | 1.295 | 1.45e-08 | 1.1789 | -7.76% | 2.430 | -17.18% | no: pad -7.76%, supply -17.18% |
-| ss_cold | 150 | 1.281 | 5.62e-09 | 1.1378 | -10.98% | 2.258 | -23.06% | no: pad -10.98%, supply -23.06% |
-| ss_cold | 200 | 1.643 | 2.18e-09 | 1.0610 | -16.99% | 2.017 | -31.27% | no: pad -16.99%, supply -31.27% |
-| ss_cold | 300 | 1.255 | 6.78e-10 | 0.9536 | -25.39% | 1.872 | -36.21% | no: pad -25.39%, supply -36.21% |
-| ss_cold | 500 | 1.251 | 3.42e-08 | 0.8275 | -35.25% | 1.858 | -36.69% | no: pad -35.25%, supply -36.69% |
-| ss_cold | 1000 | 1.273 | 1.54e-09 | 0.6625 | -48.16% | 1.858 | -36.70% | no: pad -48.16%, supply -36.70% |
-| ss_cold | 2000 | 1.126 | 1.16e-08 | 0.5303 | -58.51% | 1.858 | -36.69% | no: pad -58.51%, supply -36.69% |
-| ff_hot | 50 | 1.2 | 8.91e-10 | 1.3902 | +0.00% | 6.534 | +0.00% | yes |
-| ff_hot | 60 | 1.19 | 2.38e-09 | 1.4089 | +1.35% | 6.653 | +1.82% | yes |
-| ff_hot | 70 | 1.286 | 1.41e-08 | 1.4295 | +2.83% | 6.781 | +3.78% | no: pad +2.83%, supply +3.78% |
-| ff_hot | 80 | 1.398 | 1.08e-08 | 1.4520 | +4.45% | 6.917 | +5.86% | no: pad +4.45%, supply +5.86% |
-| ff_hot | 90 | 1.521 | 1.97e-08 | 1.4765 | +6.21% | 7.060 | +8.05% | no: pad +6.21%, supply +8.05% |
-| ff_hot | 100 | 1.688 | 4.22e-09 | 1.5027 | +8.09% | 7.207 | +10.29% | no: pad +8.09%, supply +10.29% |
-| ff_hot | 125 | 1.768 | 3.59e-09 | 1.5731 | +13.16% | 7.562 | +15.73% | no: pad +13.16%, supply +15.73% |
-| ff_hot | 150 | 1.793 | 1.15e-08 | 1.6442 | +18.27% | 7.857 | +20.25% | no: pad +18.27%, supply +20.25% |
-| ff_hot | 200 | 1.362 | 6.66e-08 | 1.7668 | +27.09% | 8.204 | +25.56% | no: pad +27.09%, supply +25.56% |
-| ff_hot | 300 | 1.374 | 5.68e-08 | 1.9321 | +38.98% | 8.381 | +28.26% | no: pad +38.98%, supply +28.26% |
-| ff_hot | 500 | 0.7216 | 5.13e-08 | 2.1225 | +52.68% | 8.362 | +27.97% | no: pad +52.68%, supply +27.97% |
-| ff_hot | 1000 | 1 | 3.65e-08 | 2.3192 | +66.82% | 8.169 | +25.02% | no: pad +66.82%, supply +25.02% |
-| ff_hot | 2000 | 0.6381 | 3.67e-08 | 2.4370 | +75.30% | 7.970 | +21.97% | no: pad +75.30%, supply +21.97% |
+| tt | 50 | 1.956 | 3.19e-09 | 1.2868 | +0.00% | 3.704 | +0.00% | yes |
+| tt | 60 | 1.998 | 7.82e-09 | 1.2791 | -0.60% | 3.670 | -0.94% | yes |
+| tt | 70 | 3.375 | 4.53e-09 | 1.2710 | -1.23% | 3.634 | -1.91% | yes |
+| tt | 80 | 3.466 | 6.34e-09 | 1.2625 | -1.89% | 3.597 | -2.91% | no: supply -2.91% |
+| tt | 90 | 3.228 | 5.56e-09 | 1.2537 | -2.57% | 3.559 | -3.93% | no: pad -2.57%, supply -3.93% |
+| tt | 100 | 4.003 | 2.14e-08 | 1.2445 | -3.29% | 3.520 | -4.98% | no: pad -3.29%, supply -4.98% |
+| tt | 125 | 3.39 | 8.85e-09 | 1.2201 | -5.18% | 3.423 | -7.60% | no: pad -5.18%, supply -7.60% |
+| tt | 150 | 2.482 | 1.35e-08 | 1.1944 | -7.18% | 3.330 | -10.10% | no: pad -7.18%, supply -10.10% |
+| tt | 200 | 1.569 | 1.59e-08 | 1.1442 | -11.08% | 3.182 | -14.11% | no: pad -11.08%, supply -14.11% |
+| tt | 300 | 2.083 | 5e-08 | 1.0651 | -17.23% | 3.049 | -17.71% | no: pad -17.23%, supply -17.71% |
+| tt | 500 | 3.22 | 3.24e-09 | 0.9707 | -24.57% | 3.010 | -18.74% | no: pad -24.57%, supply -18.74% |
+| tt | 1000 | 1.804 | 3.69e-08 | 0.8526 | -33.75% | 3.007 | -18.83% | no: pad -33.75%, supply -18.83% |
+| tt | 2000 | 1.344 | 6.53e-06 | 0.7585 | -41.06% | 3.007 | -18.83% | no: pad -41.06%, supply -18.83% |
+| ss_cold | 50 | 1.995 | 5.31e-09 | 1.2797 | +0.00% | 3.413 | +0.00% | yes |
+| ss_cold | 60 | 3.346 | 7.92e-10 | 1.2698 | -0.77% | 3.361 | -1.52% | yes |
+| ss_cold | 70 | 3.447 | 1.88e-08 | 1.2593 | -1.59% | 3.307 | -3.09% | no: supply -3.09% |
+| ss_cold | 80 | 4.15 | 6.39e-09 | 1.2482 | -2.46% | 3.252 | -4.70% | no: pad -2.46%, supply -4.70% |
+| ss_cold | 90 | 4.05 | 1.9e-08 | 1.2366 | -3.37% | 3.197 | -6.31% | no: pad -3.37%, supply -6.31% |
+| ss_cold | 100 | 4.158 | 1.27e-08 | 1.2245 | -4.31% | 3.143 | -7.91% | no: pad -4.31%, supply -7.91% |
+| ss_cold | 125 | 2.03 | 1.29e-08 | 1.1933 | -6.75% | 3.017 | -11.60% | no: pad -6.75%, supply -11.60% |
+| ss_cold | 150 | 1.753 | 7.36e-09 | 1.1627 | -9.14% | 2.917 | -14.54% | no: pad -9.14%, supply -14.54% |
+| ss_cold | 200 | 2.245 | 1.64e-08 | 1.1096 | -13.29% | 2.803 | -17.86% | no: pad -13.29%, supply -17.86% |
+| ss_cold | 300 | 3.161 | 1.61e-08 | 1.0346 | -19.15% | 2.753 | -19.34% | no: pad -19.15%, supply -19.34% |
+| ss_cold | 500 | 1.716 | 2.37e-08 | 0.9379 | -26.71% | 2.748 | -19.49% | no: pad -26.71%, supply -19.49% |
+| ss_cold | 1000 | 1.761 | 5.88e-06 | 0.8098 | -36.72% | 2.747 | -19.49% | no: pad -36.72%, supply -19.49% |
+| ss_cold | 2000 | 1.341 | 2.1e-08 | 0.7072 | -44.74% | 2.748 | -19.49% | no: pad -44.74%, supply -19.49% |
+| ff_hot | 50 | 1.925 | 9.87e-10 | 1.2938 | +0.00% | 4.016 | +0.00% | yes |
+| ff_hot | 60 | 1.958 | 2.86e-09 | 1.2879 | -0.46% | 3.994 | -0.56% | yes |
+| ff_hot | 70 | 1.992 | 5.85e-09 | 1.2819 | -0.92% | 3.971 | -1.13% | yes |
+| ff_hot | 80 | 2.029 | 3.8e-09 | 1.2756 | -1.41% | 3.947 | -1.72% | yes |
+| ff_hot | 90 | 2.068 | 3.06e-09 | 1.2692 | -1.90% | 3.923 | -2.33% | no: supply -2.33% |
+| ff_hot | 100 | 3.053 | 1.56e-08 | 1.2625 | -2.42% | 3.898 | -2.94% | no: pad -2.42%, supply -2.94% |
+| ff_hot | 125 | 3.204 | 7.67e-09 | 1.2449 | -3.78% | 3.834 | -4.54% | no: pad -3.78%, supply -4.54% |
+| ff_hot | 150 | 3.361 | 7.23e-09 | 1.2261 | -5.23% | 3.768 | -6.17% | no: pad -5.23%, supply -6.17% |
+| ff_hot | 200 | 2.575 | 2.53e-08 | 1.1862 | -8.32% | 3.640 | -9.36% | no: pad -8.32%, supply -9.36% |
+| ff_hot | 300 | 1.63 | 2.32e-08 | 1.1104 | -14.18% | 3.451 | -14.07% | no: pad -14.18%, supply -14.07% |
+| ff_hot | 500 | 2.225 | 1.42e-09 | 1.0111 | -21.85% | 3.329 | -17.10% | no: pad -21.85%, supply -17.10% |
+| ff_hot | 1000 | 2.285 | 1.78e-08 | 0.8993 | -30.49% | 3.303 | -17.75% | no: pad -30.49%, supply -17.75% |
+| ff_hot | 2000 | 2.062 | 9.04e-08 | 0.8139 | -37.09% | 3.301 | -17.80% | no: pad -37.09%, supply -17.80% |
 
 | corner | stable up to (ohm) | first failing (ohm) | reason |
 |---|---|---|---|
-| tt | 100 | 125 | supply +2.72% |
-| ss_cold | 60 | 70 | supply -3.98% |
-| ff_hot | 60 | 70 | pad +2.83%, supply +3.78% |
-| all | 60 | 70 | ss_cold: supply -3.98%; ff_hot: pad +2.83%, supply +3.78% |
+| tt | 70 | 80 | supply -2.91% |
+| ss_cold | 60 | 70 | supply -3.09% |
+| ff_hot | 80 | 90 | supply -2.33% |
+| all | 60 | 70 | ss_cold: supply -3.09% |
 
-Every point of the sweep settles within 11 ns with less than 1e-6 mV of oscillation, so the
-step's own figures would pass the whole sweep. The supply current fails first, at 70 ohm at
-ss_cold and ff_hot and at 125 ohm at tt, and the pad's level follows. The input keeps its
-negative conductance at dc, so a larger source lets the pad run away from the port's level. At
-ss_cold the pad falls to 0.53 V at 2 kohm and the supply current drops by 37%. At tt and ff_hot
-the pad rises to 2.01 and 2.44 V and the supply current rises by 22 to 38%. With the 50-ohm
-source the pad ends at 1.278, 1.327 and 1.390 V at ss_cold, tt and ff_hot, against 1.32 V at the
-port after the step. The pad keeps its operating point up to 60 ohm at every locked corner and
-up to 100 ohm at tt.
-
-The same run also printed each point with the pad and REF at 1.17 and 1.43 V, from the row
-step_settle_vpad, and the table leaves those runs out. One of them does not settle. At tt with
-2 kohm and the pad at 1.43 V, settle_ns reads 3000 ns, because the transient ends flat at
-2.028 V, a few millivolts from the operating point that the bench takes as final. That point
-lies far outside the stable range found above.
+Every point of the sweep settles within 11 ns, so the step's own figures would pass the whole
+sweep. The supply current fails first, and the pad's level follows. The input keeps its negative
+conductance at dc, so a larger source lets the pad run away from the port's level. The pad keeps
+its operating point up to 60 ohm at every locked corner.
 
 ## Noise
 
-The open-circuit noise voltage at the pad at 100 MHz, from .noise at tt, is 8.43 nV/rtHz
-against the stretch target of 5 nV/rtHz. The pair puts two input devices and the tail in the
-signal path, where the first cut had one input device (5.02 nV/rtHz). The kit's rppd makes
-thermal noise in .noise: a lone 1 kohm rppd in a scratch deck gave 4.06 nV/rtHz against 4.07
-from 4kTR.
+The open-circuit noise voltage at the pad at 100 MHz, from .noise at tt, is 10.33 nV/rtHz
+against the stretch target of 5 nV/rtHz (noise bench, core extracted). The model bench splits the
+same .noise by source, referred to the open pad, in nV/rtHz.
+
+| source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole circuit (.noise) | 10.33 | 8.87 | 11.90 |
+| other core devices (tail, MD, M2C, MEN, the pair's cascodes) | 6.99 | 5.86 | 8.15 |
+| bias cell | 6.08 | 5.46 | 6.82 |
+| R2, RL and Rs | 2.82 | 2.37 | 3.24 |
+| M2 | 2.49 | 1.96 | 3.09 |
+| REF filter | 1.86 | 1.56 | 2.10 |
+| M1 and M1R | 1.85 | 1.61 | 2.06 |
+| M1, M1R, M2, R2, RL and Rs together (.noise) | 4.19 | 3.47 | 4.93 |
+| the same devices, model estimate | 4.42 | 3.67 | 5.17 |
+
+The kit's rppd makes thermal noise in .noise: a lone 1 kohm rppd in a scratch deck gave
+4.06 nV/rtHz against 4.07 from 4kTR.
 
 ## Not run
 
-Typical transistors and the sf and fs corners were not crossed with the passive corners, and
-the crossing corners had no mismatch runs. The headroom bench was not run at 3.3 V. The check
-that the power-down state at the wake event equals the power-down operating point was made on
-the first cut only. The bias, input and power-down cells and the top cell are not drawn, so
-only the core is extracted, and its wire resistance is not extracted. The pre-layout bound was
-run on the zin bench alone, at the locked corners and at three crossing corners. No
+The sf and fs corners and the crossings of rppd and cmim at opposite corners were not run in
+`make range`; scratch decks at three such points are in the design notes and signoff/pending. The
+headroom bench was not run at 3.3 V and runs on the schematic. The bias, input and power-down
+cells and the top cell are not drawn, so only the core is extracted, and its wire resistance is
+not extracted. The bound was run on the zin bench alone, at the locked corners. No
 electromigration check was run. The drive sweep ran at the locked corners only, without mismatch
 samples, and with a resistive source only.
