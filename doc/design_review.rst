@@ -77,7 +77,7 @@ core extracted, unless the row names a scratch deck.
    * - R9
      - At ff_hot the 100 us power-on row needs the supply current within 2% from 3.07 to 3.6 V.
      - serious
-     - Met on the centred design point. The whole current changes by 0.63 to 0.81% from 3.07 to
+     - Met on the centred design point. The whole current changes by 0.63 to 0.75% from 3.07 to
        3.6 V at the three corners and both pad ends, and por_100us reads 0 us, with the
        cascoded bias and pair.
      - por_100us, supply_flat
@@ -172,7 +172,7 @@ core extracted, unless the row names a scratch deck.
    * - T8
      - The whole supply current at ff_hot changed from 4.45 to 4.71 mA between 3.07 and 3.6 V.
      - serious
-     - Met, 0.63 to 0.81% on the centred design point.
+     - Met, 0.63 to 0.75% on the centred design point.
      - supply_flat, por_100us
    * - T9
      - L(100 MHz)/Re(Zin) was 0.31 ns, so L and Re could not both have margin.
@@ -228,7 +228,7 @@ core extracted, unless the row names a scratch deck.
    * - V5
      - The supply current at ff_hot changed 11.5 to 12.4%, and por_100us read 14.0 us.
      - serious
-     - Met, 0.63 to 0.81%, and por_100us 0 us.
+     - Met, 0.63 to 0.75%, and por_100us 0 us.
      - supply_flat, por_100us
    * - V6
      - Power-down current at ff_hot was 7.5 uA, through M2C with VBP unheld and through the
@@ -262,7 +262,7 @@ core extracted, unless the row names a scratch deck.
      - The currents followed VDD, 9.4% from 3.07 to 3.6 V at ff_hot, 80% of it through I2.
      - serious
      - Cascoded constant-gm bias with its own cascode gate branches, VBP that holds M2's VSD,
-       the pair cascoded and MEN widened. 0.63 to 0.81% at the three corners and both pad ends,
+       the pair cascoded and MEN widened. 0.63 to 0.75% at the three corners and both pad ends,
        and por_100us 0 us.
      - supply_flat, por_100us, make supply
    * - D4
@@ -362,7 +362,7 @@ core extracted, unless the row names a scratch deck.
      - The supply budget left 0.05% for the bias.
      - minor
      - The pair's cascode was taken, 0.15 to 0.25% for the core. The whole cell gives 0.63 to
-       0.81%.
+       0.75%.
      - supply_flat
    * - P5
      - The plan's dc point ignored Rs, about 10 ohm between the pad and X.

@@ -65,7 +65,7 @@ them, over the whole operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at
 | L(300 MHz)/L(50 MHz) | the same points | 0.794 to 1.234 | 0.7 to 1.3 | make range, core extracted |
 | Re(Zin) at 100 MHz | the same points | -308.1 to -165.8 ohm | -450 to -150 ohm | make range, core extracted |
 | L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -67.6 to -60.2 nH, sigma 3.4% | -75 to -25 nH | make mismatch_worst, core extracted |
-| whole supply current | 3.07 to 3.6 V, three corners, both pad ends | within 0.81% of its 3.6 V value | 1% | supply_flat row |
+| whole supply current | 3.07 to 3.6 V, three corners, both pad ends | within 0.75% of its 3.6 V value | 1% | supply_flat row |
 | active power | 3.3 V, 27 C, pad 1.17 to 1.43 V | 11.4 to 12.4 mW | 15 mW | power_vpad row |
 | L at 100 MHz, REF 20 mV off the pad | three locked corners | -29.7 to -63.2 nH | -75 to -25 nH | l_100m_ref_offset row |
 
