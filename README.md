@@ -122,7 +122,7 @@ drawn as M2, is caught by LVS.
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model bench of the same run dashed](doc/zin.png)
 
 Over the whole operating range the design keeps every figure inside its window. `make range`
-runs the zin bench at 81 points with typical passives and at 24 points of the eight passive
+runs the zin bench (core extracted) at 81 points with typical passives and at 24 points of the eight passive
 crossings, and none lies outside. The worst points are L -64.9 nH at ff MOS, wcs passives, 85 C,
 3.0 V and the pad at 1.43 V, L(300)/L(50) 1.234 at ss MOS, bcs passives, 85 C, 3.6 V, 1.17 V, and
 Re(Zin) -165.8 ohm at ff MOS, typical passives, -40 C, 3.6 V, 1.43 V. Twenty mismatch samples at
@@ -132,7 +132,7 @@ are in doc/results.md, and the points that lie outside the locked corners' reach
 corners crossed, REF offset at the range's ends and the pre_layout=0 bound, stand in
 `signoff/pending`.
 
-`make levels` runs the zin bench at each locked corner with the pad and REF at seven levels from
+`make levels` runs the zin bench (core extracted) at each locked corner with the pad and REF at seven levels from
 1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -54.3 and
 -41.9 nH and Re(Zin) between -276.8 and -193.1 ohm over those 63 points.
 
@@ -152,7 +152,7 @@ pair of sg13_hv_nmos devices of 180/0.45 um: M1 on the input node X and M1R on R
 copy of the tile's pad rail REF. Their cascodes M1C and M1RC, gated from VBN one VSG above REFF,
 keep the pair's drains from following VDD. The two halves share one thin-oxide tail MT through
 the halves of R2, so the tail and not the pad sets their currents, 0.43 and 0.52 mA of the
-tail's 0.95 mA at tt. The cmim CLEAD holds the tail node t at RF, so the pair's drive leads and
+tail's 0.95 mA at tt (operating point of the schematic netlists in the reference environment). The cmim CLEAD holds the tail node t at RF, so the pair's drive leads and
 cancels most of the loop's lag and of the X and return terms. A dc-coupled negative resistance
 keeps its dc conductance, so a filter or slow loop that removed the pad's level would also
 remove that conductance.
@@ -160,8 +160,8 @@ remove that conductance.
 M1's drain drives the load node L. M1R's drain returns to ret, the node that RL and the diode MD
 share, so MD carries the whole tail current and ret stays quiet. The output device M2 is an
 sg13_hv_pmos of 160/0.45 um from VDD whose drain feeds X through the cascode M2C. Its current,
-1.8 mA at tt, follows the tail through VSG2 = VSG(MD) + I1 RL. The load of the inverter is M2's
-gate, four cmim units of C from L to VSS and RL, an rppd of 218 ohm. The cmim CN from L to VBT
+1.8 mA at tt (the same operating point), follows the tail through VSG2 = VSG(MD) + I1 RL. The load of the inverter is M2's
+gate, four cmim units of C from L to VSS and RL, an rppd of 218 ohm at tt (model bench, core extracted). The cmim CN from L to VBT
 cancels the charge that MT's Cgd puts on VBT below VBT's corner, so L holds down to 20 MHz.
 R2, RL and the bias resistor Rb are all rppd.
 
@@ -241,7 +241,7 @@ bias tee's drop, and a 20 mV difference is covered by own rows at the locked cor
 The negative resistance sits across the pad's own capacitance, so the pad is stable only while
 the impedance that drives it stays below |Re Zin| at every frequency, dc included. The reference
 environment (50 ohm in parallel with the 504-ohm load, 45 ohm) meets this, and the step bench
-shows the pad settling in about 2 to 3 ns there. The 504-ohm load alone does not. `make drive`
+shows the pad settling in about 2 to 3 ns there (three corners and the rail's ends, core extracted). The 504-ohm load alone does not. `make drive`
 sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench at the three locked
 corners, and the datasheet gives the largest source at which the pad keeps its operating point.
 
@@ -266,7 +266,7 @@ driven in turn with their neighbours held. It prints each parameter, each term o
 and at 20 MHz, the model's L and the whole circuit's L. The terms are added in the order below,
 so that each is the change of L when its parameters join those above it, and they sum to the
 model's L. The table comes from the model bench at the three locked corners with the core
-extracted, in the last run of the whole sign-off made here before the CI run.
+extracted, in the CI run of the results table above.
 
 | term | first-order equation | parameters | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -288,7 +288,7 @@ extracted, in the last run of the whole sign-off made here before the CI run.
 
 The terms are in nH. The tail's lead takes 90 to 134 nH off at 100 MHz, and the return node,
 whose impedance is close to RL, adds more than K C. C at L holds 213 fF of cmim at tt (C1 to C4
-to VSS and CN to VBT) of its 600 fF. Halving the four units of C moves L by 4.0 nH at each locked
+to VSS and CN to VBT) of its 600 fF (model bench, core extracted). Halving the four units of C moves L by 4.0 nH at each locked
 corner (9.1% at tt) and leaves Re(Zin) where it was (scratch decks on the extraction). The
 model stays within 15% of the circuit at 20 MHz, where the three gate lines move L most.
 

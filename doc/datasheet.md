@@ -197,7 +197,7 @@ power-down cells are not drawn yet.
 
 One cell sits under each patch, with its pad on the patch's feed and its REF on the tile's pad
 rail. Each cell draws about 3.6 mA from VDD when active at tt (3.3 to 3.9 mA over the locked
-corners, operating points with the rail at 1.3 V), so the supply grid of a tile of N cells carries
+corners, operating points of the schematic netlists with the rail at 1.3 V), so the supply grid of a tile of N cells carries
 N times that, and all cells wake on EN together. Share EN among cells, but give each cell's pad
 its own bias tee from the rail, and drive each pad through 60 ohm or less, dc included. REF is a
 gate load and may be shared. Because the pad runs away from its level with a weak source, the
