@@ -15,20 +15,6 @@ spiceprefix=X
 b=0
 m=1}
 T {series input resistor, 10 ohm, small so that i2 rs leaves the pair near balance} 240 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 170 0 0 {name=l3 sig_type=std_logic lab=PAD}
-C {lab_pin.sym} 600 230 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CP
-model=cparasitic
-C=30f
-spiceprefix=X}
-T {pad wiring estimate} 640 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 170 0 0 {name=l5 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CX
-model=cparasitic
-C=10f
-spiceprefix=X}
-T {wiring estimate} 1040 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 170 0 0 {name=l7 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1400 230 0 0 {name=l8 sig_type=std_logic lab=REFF}
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RREF
@@ -49,13 +35,6 @@ l=30u
 m=1
 spiceprefix=X}
 T {makes the reference gate an ac ground from 20 to 300 MHz} 1840 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 420 0 0 {name=l11 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 200 480 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 450 0 0 {name=CRW
-model=cparasitic
-C=20f
-spiceprefix=X}
-T {wiring estimate} 240 390 0 0 0.2 0.2 {}
 C {iopin.sym} -200 100 0 0 {name=p1 lab=PAD}
 C {iopin.sym} -200 140 0 0 {name=p2 lab=X}
 C {ipin.sym} -200 180 0 0 {name=p3 lab=REF}
