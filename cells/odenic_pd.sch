@@ -196,20 +196,6 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 T {small, light load on vbp} 3770 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 570 0 0 {name=l65 sig_type=std_logic lab=EN_H}
-C {lab_pin.sym} 200 630 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CEN
-model=cparasitic
-C=10f
-spiceprefix=X}
-T {estimated wire load} 270 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 570 0 0 {name=l67 sig_type=std_logic lab=ENB_H}
-C {lab_pin.sym} 700 630 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CENB
-model=cparasitic
-C=10f
-spiceprefix=X}
-T {estimated wire load} 770 590 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=EN}
 C {opin.sym} -200 140 0 0 {name=p2 lab=EN_H}
 C {opin.sym} -200 180 0 0 {name=p3 lab=ENB_H}
