@@ -262,15 +262,6 @@ N 2040 820 2040 880 {}
 T {VBT straight from MBT, because a resistor here puts VBT's\ncorner into the band and undoes the core's neutralisation} 2070 810 0 0 0.2 0.2 {}
 N 2040 880 2040 1000 {}
 C {lab_pin.sym} 2040 1000 0 0 {name=l33 sig_type=std_logic lab=VBT}
-C {sg13g2_pr/cap_cpara.sym} 2160 850 0 0 {name=CVBT
-model=cparasitic
-C=5f
-spiceprefix=X}
-T {estimated wire load} 2190 810 0 0 0.2 0.2 {}
-N 2160 820 2160 790 {}
-C {lab_pin.sym} 2160 790 0 0 {name=l34 sig_type=std_logic lab=VBT}
-N 2160 880 2160 910 {}
-C {lab_pin.sym} 2160 910 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2420 100 0 0 {name=RP
 w=1u
 l=34u
@@ -321,15 +312,6 @@ spiceprefix=X}
 T {0.5 pF to VDD keeps the cascode gate\nquiet at RF and follows VDD} 2550 210 0 0 0.2 0.2 {}
 N 2520 220 2520 190 {}
 C {lab_pin.sym} 2520 190 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2640 850 0 0 {name=CVBP
-model=cparasitic
-C=5f
-spiceprefix=X}
-T {estimated wire load} 2670 810 0 0 0.2 0.2 {}
-N 2640 820 2640 790 {}
-C {lab_pin.sym} 2640 790 0 0 {name=l43 sig_type=std_logic lab=VBP}
-N 2640 880 2640 910 {}
-C {lab_pin.sym} 2640 910 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 250 0 0 {name=MSP
 w=0.3u
 l=12u
