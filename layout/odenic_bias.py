@@ -29,6 +29,8 @@ layout.dbu = 0.001
 top = layout.create_cell("odenic_bias")
 tracks = {}
 columns = []
+rows = {}
+lefts = []
 
 
 def snap(value):
@@ -156,6 +158,8 @@ def draw_row(name, specs, y_start, thick=True, x_start=LEFT, device_gap=1.2):
     for k, net in enumerate(gate_nets):
         tracks[(name + "_gate", net)] = {"y": round(y_start + 0.5 + TRACK_PITCH * k, 2), "xs": []}
     y = round(y_start + (TRACK_PITCH * len(gate_nets) + 1.5 if gate_nets else 1.0), 2)
+    rows[name] = y
+    lefts.clear()
     row_height = math.ceil(max(height_of(spec) for spec in specs) * 100) / 100
     up_taps, down_taps, extents = [], [], []
     x = x_start
@@ -165,6 +169,7 @@ def draw_row(name, specs, y_start, thick=True, x_start=LEFT, device_gap=1.2):
             x += spec["w"]
             continue
         left = x
+        lefts.append(x)
         right, strips, gates = place(spec, x, y)
         extents.append((left, right, spec["kind"]))
         if spec["kind"] == "rppd":
@@ -302,8 +307,6 @@ _, y = draw_row("dcur_cascode", [
     mos(HV_PMOS, 124, 1, 31, "net14", "dcur", "vcp"),
     gap(2.0),
     mos(HV_PMOS, 1, 0.45, 1, "VDD", "dcur", "EN_H"),
-    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vp", "EN_H"),
-    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vcp", "EN_H"),
 ], y)
 y = tie_row("dcur_cascode_tie", y, "VDD", False)
 
@@ -331,40 +334,16 @@ _, y = draw_row("mirror_cascode", [
     mos(HV_PMOS, 8, 1, 2, "net1", "vn", "vcp"),
     mos(HV_PMOS, 8, 1, 2, "net11", "vs2", "vcp"),
     mos(HV_PMOS, 42, 1, 10, "net15", "vnx", "vcp"),
+    gap(2.0),
+    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vp", "EN_H"),
+    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vcp", "EN_H"),
 ], y)
 y = tie_row("mirror_cascode_tie", y, "VDD", False)
 box("NWell", 0.0, 0.0, WIDTH, y - 0.2)
 NWELL_TOP = y - 0.2
 
 # nmos region from here up
-y = tie_row("sink_tie_low", NWELL_TOP + 1.2, "VSS", True)
-_, y = draw_row("sink", [
-    mos(HV_NMOS, 128, 3, 32, "VSS", "VBP", "vnx"),
-], y)
-y = tie_row("sink_tie", y, "VSS", True)
-
-_, y = draw_row("sink_reference", [
-    mos(HV_NMOS, 128, 3, 32, "VSS", "vnx", "vnx"),
-], y)
-y = tie_row("sink_reference_tie", y, "VSS", True)
-
-# vgs over r branch, the vbt output and rb between dummies
-_, y = draw_row("branch", [
-    mos(HV_NMOS, 64, 2, 16, "net13", "dcur", "vs2"),
-    mos(HV_NMOS, 32, 1, 8, "net12", "vs2", "vs2"),
-    mos(HV_NMOS, 32, 1, 8, "VSS", "net12", "net12"),
-    gap(0.6),
-    resistor(RB_LENGTH, "VSS", "VSS", upright=True),
-    gap(1.2),
-    resistor(RB_LENGTH, "VSS", "net5", upright=True),
-    gap(1.2),
-    resistor(RB_LENGTH, "VSS", "VSS", upright=True),
-    gap(0.6),
-    mos(HV_NMOS, 160, 0.45, 16, "VSS", "net9", "EN_H"),
-    gap(1.0),
-    mos("nmos", 213, 0.9, 24, "net9", "VBT", "VBT"),
-], y, device_gap=0.8)
-y = tie_row("branch_tie", y, "VSS", True)
+y = tie_row("pair_tie_low", NWELL_TOP + 1.2, "VSS", True)
 
 # beta multiplier pair in common centroid, M1 on A and M2 on B, a dummy at each end
 PAIR_PATTERN = "DBBABBBBABBD"
@@ -392,34 +371,60 @@ _, y = draw_row("cascode", [
     mos(HV_NMOS, 16, 1, 4, "VSS", "sx", "vn"),
     mos(HV_NMOS, 8, 0.45, 1, "vcn", "vp", "sx"),
     mos(HV_NMOS, 1, 1, 1, "VSS", "vcp", "sx"),
-], y)
+] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("vn", "vcn", "sx")], y)
 y = tie_row("cascode_tie", y, "VSS", True)
 
-# long resistors
+# vgs over r branch, the vbt output and rb between dummies
+_, y = draw_row("branch", [
+    mos(HV_NMOS, 64, 2, 16, "net13", "dcur", "vs2"),
+    mos(HV_NMOS, 32, 1, 8, "net12", "vs2", "vs2"),
+    mos(HV_NMOS, 32, 1, 8, "VSS", "net12", "net12"),
+    gap(0.6),
+    resistor(RB_LENGTH, "VSS", "VSS", upright=True),
+    gap(1.2),
+    resistor(RB_LENGTH, "VSS", "net5", upright=True),
+    gap(1.2),
+    resistor(RB_LENGTH, "VSS", "VSS", upright=True),
+    gap(0.6),
+    mos(HV_NMOS, 160, 0.45, 16, "VSS", "net9", "EN_H"),
+    gap(1.0),
+    mos("nmos", 213, 0.9, 24, "net9", "VBT", "VBT"),
+], y, device_gap=0.8)
+y = tie_row("branch_tie", y, "VSS", True)
+
+# vbp sink and its reference
+_, y = draw_row("sink", [
+    mos(HV_NMOS, 128, 3, 32, "VSS", "VBP", "vnx"),
+], y)
+y = tie_row("sink_tie", y, "VSS", True)
+
+_, y = draw_row("sink_reference", [
+    mos(HV_NMOS, 128, 3, 32, "VSS", "vnx", "vnx"),
+] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("vnx", "vs2")], y)
+y = tie_row("sink_reference_tie", y, "VSS", True)
+
+# long resistors, and the vbn follower in its own well tied to vbn
 _, y = draw_row("resistors", [
     resistor(90, "VDD", "net7"),
     gap(1.5),
     resistor(7, "net13", "VSS"),
-], y)
-_, y = draw_row("resistors_second", [
-    resistor(52, "net6", "VSS"),
-    gap(1.5),
-    resistor(34, "VDD", "net10"),
-    gap(1.5),
-] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("vn", "vcn", "sx", "VBN", "vnx", "vs2")], y)
-y = tie_row("resistors_tie", y, "VSS", True)
-
-# vbn follower in its own well tied to vbn
-MBF_X = 100.0
-mbf_y, y = draw_row("follower", [
+    gap(3.0),
     mos(HV_PMOS, 40, 0.45, 8, "VBN", "VSS", "REFF"),
-], y, x_start=MBF_X)
+    gap(2.5),
+    mos(HV_NMOS, 1, 0.45, 1, "VSS", "VBN", "ENB_H"),
+], y)
+MBF_X, mbf_y = lefts[-2], rows["resistors"]
 box("Activ", MBF_X - 2.3, mbf_y, MBF_X - 1.6, mbf_y + 5.0)
 box("Metal1", MBF_X - 2.3, mbf_y, MBF_X + 0.23, mbf_y + 5.0)
 for k in range(12):
     contacts(MBF_X - 2.3 + 0.07, MBF_X - 1.6 - 0.07, mbf_y + 0.3 + 0.4 * k)
 box("NWell", MBF_X - 2.9, mbf_y - 1.0, MBF_X + 7.4, mbf_y + 5.7)
-y = tie_row("follower_tie", y, "VSS", True)
+_, y = draw_row("resistors_second", [
+    resistor(52, "net6", "VSS"),
+    gap(1.5),
+    resistor(34, "VDD", "net10"),
+], y)
+y = tie_row("resistors_tie", y, "VSS", True)
 
 # vss rail along the top edge
 HEIGHT = y + RAIL_WIDTH
@@ -429,7 +434,7 @@ pin("Metal2", "VSS", 0.0, y, 1.0, HEIGHT)
 
 # capacitors over the pmos rows and the sink
 capacitor(40.0, track("mirror", "VBP")["y"], ("mirror", "VBP"), ("mirror", "VDD"), 48.0, 60.6)
-capacitor(60.0, track("resistors_second", "VSS")["y"], ("resistors_second", "VSS"), ("resistors_second", "VBN"), 66.0, 80.6)
+capacitor(60.0, track("resistors", "VSS")["y"], ("resistors", "VSS"), ("resistors", "VBN"), 66.0, 80.6)
 
 # pins on the bottom edge ride on their own risers
 BOTTOM_PINS = {"VBP": 3.0, "VBN": 85.0, "EN_H": 92.0, "VBT": WIDTH - 3.0}
@@ -459,7 +464,7 @@ for net in nets:
     riser(net, free_column(centres[len(centres) // 2], min(ys), max(ys)))
 
 # pins on the left edge
-for net, key in (("EN_H", "dcur_cascode_gate"), ("ENB_H", "mirror_gate"), ("REFF", "follower_gate"),
+for net, key in (("EN_H", "dcur_cascode_gate"), ("ENB_H", "mirror_gate"), ("REFF", "resistors_gate"),
                  ("VBT", "dcur_cascode"), ("VBP", "mirror")):
     t = track(key, net)
     t["xs"].append(0.3)
