@@ -146,7 +146,6 @@ def place(spec, x, y):
 
 
 def draw_row(name, specs, y_start, thick=True, x_start=LEFT, device_gap=1.2):
-    """Place one row of devices with its gate tracks below and its strip tracks above."""
     gate_nets = []
     for spec in specs:
         if spec["kind"] == "rppd" and spec["upright"]:
@@ -432,7 +431,7 @@ box("Metal2", 0.0, y, WIDTH, HEIGHT)
 tracks[("rail_top", "VSS")] = {"y": y + RAIL_WIDTH / 2, "xs": [0.0, WIDTH], "width": RAIL_WIDTH}
 pin("Metal2", "VSS", 0.0, y, 1.0, HEIGHT)
 
-# capacitors over the pmos rows and the sink
+# capacitors over the mirror row and the resistors
 capacitor(40.0, track("mirror", "VBP")["y"], ("mirror", "VBP"), ("mirror", "VDD"), 48.0, 60.6)
 capacitor(60.0, track("resistors", "VSS")["y"], ("resistors", "VSS"), ("resistors", "VBN"), 66.0, 80.6)
 
