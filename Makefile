@@ -11,8 +11,9 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := $(basename $(notdir $(wildcard layout/odenic_*.py)))
-GDS := $(LAYOUTS:%=build/gds/%.gds)
+LEAVES := $(basename $(notdir $(wildcard layout/odenic_*.py)))
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+GDS := $(LEAF_GDS) $(if $(wildcard layout/odenic.py),build/gds/odenic.gds)
 
 .PHONY: layout rules
 layout: $(GDS)
@@ -23,25 +24,40 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $< -rd output=$@
 	@test -s $@
 
+build/gds/odenic.gds: layout/odenic.py $(LEAF_GDS)
+	@mkdir -p $(@D)
+	rm -f $@
+	$(KLAYOUT) -r $< -rd output=$@ -rd leaves=build/gds
+	@test -s $@
+
+# the top's schematic for LVS holds the top cell and every leaf subcircuit
+build/netlist/odenic_top.spice: cells/odenic.spice $(NETLISTS)
+	cat $^ > $@
+
 rules: layout
 	@set -e; for gds in $(GDS); do echo "python3 layout/rules.py $$gds"; python3 layout/rules.py $$gds; done
 
-# The core's sign-off netlist is signoff's extraction with pre_layout=0 taken out, so that every
-# MOS keeps the kit's default gate model, because Magic gives back only a small part of the gate
-# capacitance that pre_layout=0 removes. signoff's own netlist stays beside it for make bound.
-# The extraction runs through sweeps/bound.toml, because signoff refuses a configuration whose
-# extracted netlist does not exist yet.
-SIGNOFF_EXTRACTED := build/extracted/odenic_core.spice
-EXTRACTED := build/extracted/odenic_core_kit_gate.spice
+# The sign-off netlists are signoff's extractions with pre_layout=0 taken out, so that every MOS
+# keeps the kit's default gate model, because Magic gives back only a small part of the gate
+# capacitance that pre_layout=0 removes. signoff's own netlists stay beside them for make bound.
+# The leaves are extracted through sweeps/bound.toml and the top through sweeps/top.toml, because
+# signoff refuses a configuration whose extracted netlist does not exist yet.
+TOP := $(if $(wildcard layout/odenic.py),odenic)
+EXTRACTED := $(LEAVES:%=build/extracted/%_kit_gate.spice) $(TOP:%=build/extracted/%_kit_gate.spice)
 
 .PHONY: extracted
-extracted: netlists layout
+extracted: netlists layout $(if $(TOP),build/netlist/odenic_top.spice)
 	rm -f $(EXTRACTED)
-	signoff extract sweeps/bound.toml odenic_core --out build/extracted/log
-	grep -q ' pre_layout=0$$' $(SIGNOFF_EXTRACTED)
-	sed 's/ pre_layout=0$$//' $(SIGNOFF_EXTRACTED) > $(EXTRACTED).tmp
-	! grep -q 'pre_layout' $(EXTRACTED).tmp
-	mv $(EXTRACTED).tmp $(EXTRACTED)
+	signoff extract sweeps/bound.toml $(LEAVES) --out build/extracted/log
+	$(if $(TOP),signoff extract sweeps/top.toml odenic --out build/extracted/log_top)
+	@set -e; for cell in $(LEAVES) $(TOP); do \
+	  netlist=build/extracted/$$cell.spice; \
+	  echo "sed 's/ pre_layout=0$$//' $$netlist > build/extracted/$${cell}_kit_gate.spice"; \
+	  if grep -q ' sg13_[hl]v_[np]mos ' $$netlist; then grep -q ' pre_layout=0$$' $$netlist; fi; \
+	  sed 's/ pre_layout=0$$//' $$netlist > build/extracted/$$cell.tmp; \
+	  ! grep -q 'pre_layout' build/extracted/$$cell.tmp; \
+	  mv build/extracted/$$cell.tmp build/extracted/$${cell}_kit_gate.spice; \
+	done
 
 .PHONY: test zin supply weights plots table
 test:
@@ -158,7 +174,7 @@ drive: extracted
 	python3 sweeps/drive.py build/sweeps/drive.log --rsource $(DRIVE_RSOURCE) $(LOCKED_CORNERS)
 
 budget: extracted
-	python3 sweeps/budget.py $(EXTRACTED)
+	python3 sweeps/budget.py build/extracted/odenic_core_kit_gate.spice
 
 # make plots draws doc/levels.png from this log and fails on any point that printed no L.
 levels: extracted

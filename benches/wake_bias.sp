@@ -1,8 +1,8 @@
 odenic wake_bias: power-down and wake-up from EN at a steady supply, with the bias drawn
 
 .include "$ROOT/build/extracted/odenic_core_kit_gate.spice"
-.include "$ROOT/build/netlist/odenic_inbias.spice"
-.include "$ROOT/build/netlist/odenic_pd.spice"
+.include "$ROOT/build/extracted/odenic_inbias_kit_gate.spice"
+.include "$ROOT/build/extracted/odenic_pd_kit_gate.spice"
 .include "$ROOT/benches/environment.sp"
 .param en_fall = 2u
 .param en_rise = {en_fall + 20u}

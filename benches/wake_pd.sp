@@ -1,8 +1,8 @@
 odenic wake: power-down and wake-up from EN at a steady supply
 
 .include "$ROOT/build/extracted/odenic_core_kit_gate.spice"
-.include "$ROOT/build/netlist/odenic_inbias.spice"
-.include "$ROOT/build/netlist/odenic_bias.spice"
+.include "$ROOT/build/extracted/odenic_inbias_kit_gate.spice"
+.include "$ROOT/build/extracted/odenic_bias_kit_gate.spice"
 .include "$ROOT/benches/environment.sp"
 .param en_fall = 2u
 .param en_rise = {en_fall + 20u}

@@ -1,8 +1,8 @@
 odenic zin: impedance at the pad in the reference environment
 
-.include "$ROOT/build/netlist/odenic_inbias.spice"
-.include "$ROOT/build/netlist/odenic_pd.spice"
-.include "$ROOT/build/netlist/odenic_bias.spice"
+.include "$ROOT/build/extracted/odenic_inbias_kit_gate.spice"
+.include "$ROOT/build/extracted/odenic_pd_kit_gate.spice"
+.include "$ROOT/build/extracted/odenic_bias_kit_gate.spice"
 .include "$ROOT/benches/environment.sp"
 
 * port
