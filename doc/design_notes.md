@@ -524,3 +524,22 @@ A vector made in the operating point's plot is not visible in the transient plot
 benches name it as op1.NAME. A `.save` list also limits what the operating point keeps, so the
 wake bench takes the supply level from a `.csparam`. A measure at the very end of a .dc sweep
 found nothing, so the supply sweep runs from 2.9 to 3.7 V.
+
+## Drawing the bias, the input network and the power-down cell
+
+### The drawn bias wakes slower
+
+The first floorplan of the bias gave a wake of 118 ns at tt on signoff's own extraction,
+against 91 ns on the schematic with no wire loads, because long risers loaded vp, vn, vcp and
+vcn. The beta multiplier's rows now sit next to the pMOS mirrors and each power-down switch next
+to its net, which gives 110 ns. The kit's default gate model on the same extraction gives about
+133 ns, and the whole circuit's wake row reads 125.5 ns at tt (wake bench, tt, all four leaves
+extracted). The row's limit is 250 ns, so the rest was left.
+
+### Grid and rule slips in the leaves
+
+Finger heights such as 67/17 um and half-sums of coordinates fell off the 5 nm grid, so every
+drawn box in the bias is snapped to it. Via arrays of more than three rows and columns need
+0.29 um between vias one way, so the input network's straps use a 0.48 um column pitch. The
+power-down cell's first well tie sat 0.60 um inside the well where thick oxide needs 0.62 um,
+and its gate pads were under Metal1's minimum area.
