@@ -7,7 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGURATIONS = ("odenic", "odenic_core")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = ("<!-- The block below is written by doc/results_table.py (make table) from the last sign-off run."
          " Edit the generator, not the block. -->")
@@ -33,6 +32,10 @@ ROWS = {
     "noise": ("noise at 100 MHz", ".2f"),
     "l_sigma": ("mismatch sigma of L over its mean", ".1%"),
     "l_100m_core": ("inductance at 100 MHz on the core alone (odenic_core)", ".1f"),
+    "wake_bias": ("supply current within 2% after EN on the bias alone (odenic_bias)", ".1f"),
+    "re_100m_inbias": ("Re at 100 MHz on the input network alone (odenic_inbias)", ".1f"),
+    "i_pd_pd": ("power-down current at ff_hot on the power-down cell alone (odenic_pd)", ".3f"),
+    "l_100m_top": ("inductance at 100 MHz on the whole drawn circuit (odenic_top)", ".1f"),
     "l_100m_vpad": ("L with the pad and REF at 1.17 V and 1.43 V", ".1f"),
     "re_100m_vpad": ("Re with the pad and REF at 1.17 V and 1.43 V", ".1f"),
     "step_settle_vpad": ("step settling with the pad and REF at 1.17 V and 1.43 V", ".2f"),
@@ -277,10 +280,16 @@ def netlist_of(settings, inputs, configuration):
     return " and ".join(drawn) + " extracted" if drawn else "schematic"
 
 
+def configurations(signoff):
+    """The whole circuit's configuration first, then one for every other locked limits file."""
+    names = sorted(path.name.removesuffix(".limits.toml") for path in signoff.glob("*.limits.toml"))
+    return ["odenic"] + [name for name in names if name != "odenic"]
+
+
 def table(signoff, runs):
     pending = read_pending(signoff / "pending")
     locked, own = [], []
-    for configuration in CONFIGURATIONS:
+    for configuration in configurations(signoff):
         limits = read_toml(signoff / f"{configuration}.limits.toml")
         settings = read_toml(signoff / f"{configuration}.toml")
         values = read_values(runs / configuration / "spec" / "values.csv")

@@ -54,15 +54,15 @@ resistance. The second runs the tests.
 | `make budget` | the extracted capacitance of each core net beside its wiring budget |
 | `make drive` | the step bench at the three corners with the port's source resistance from 50 ohm to 2 kohm |
 | `make levels` | zin at the three corners over seven pad levels and three supplies, for doc/levels.png |
-| `make plots` | doc/zin.png and doc/wake.png from the last sign-off, doc/levels.png from `make levels`, and doc/odenic_core.png |
+| `make plots` | doc/zin.png and doc/wake.png from the last sign-off, doc/levels.png from `make levels`, doc/odenic_core.png and doc/odenic.png |
 
 ## Results
 
 Every figure below comes from `signoff run signoff/odenic.toml` in one CI run on a clean clone,
 at the three locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C),
-with the pad and REF at 1.3 V. The core is simulated from its extracted layout (Magic,
-capacitance only, with the kit's default gate model), and the bias, input and power-down cells
-from their xschem schematics with junction areas and estimated wire loads. Mismatch rows use
+with the pad and REF at 1.3 V. Each of the four leaves is simulated from its extracted layout
+(Magic, capacitance only, with the kit's default gate model), and signoff/odenic_top.toml holds L
+on the extraction of the whole drawn circuit, the wires between the leaves included. Mismatch rows use
 fixed seeds. Only a last line of SIGNOFF PASS is signed off, and `signoff/pending` lists what
 is not met or not built yet.
 
@@ -179,6 +179,30 @@ In power-down the tail switch MEN opens the pair's current path, L, ret and n2 g
 goes to VSS, VBN to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
 
 ## Layout
+
+![The whole circuit, odenic, 50,014 um2 (KLayout view of build/gds/odenic.gds)](doc/odenic.png)
+
+Each leaf is drawn by one KLayout script in layout/, and `layout/odenic.py` places the four
+leaves and draws the wires between them. The core sits at the lower right and the bias above it,
+with a 3 um channel where the bias's VDD rail joins the core's VDD bus and VBP, VBN, EN_H and VBT
+drop into the core. The input network sits at the left of the core, so that X crosses 13 um of
+Metal2 from Rs to the core's X plate, and the power-down cell sits above it, at the left of the
+bias. REFF and a VSS spine on Metal4 and Metal5 run up the channel between the left column and
+the core and bias. Every port of odenic is on the left edge.
+
+| cell | script | size (um) | area (um2) |
+|---|---|---|---|
+| odenic_core | layout/odenic_core.py | 128.6 x 116.9 | 15,032 |
+| odenic_bias | layout/odenic_bias.py | 127.0 x 168.1 | 21,342 |
+| odenic_inbias | layout/odenic_inbias.py | 35.7 x 60.7 | 2,167 |
+| odenic_pd | layout/odenic_pd.py | 28.2 x 13.6 | 384 |
+| odenic | layout/odenic.py | 173.7 x 288.0 | 50,014 |
+
+In the bias the beta multiplier's M1 and M2 are 16/1 um units of four fingers in common centroid
+(DBBABBBBABBD) with their cascodes as units above them, the vp mirrors M3, M4, M5, MVU, MBN and
+MNF share one row of 2 um fingers with a dummy at each end, Rb lies between two dummies on VSS,
+and the start-up devices sit at the far right of their rows. In the input network Rs is upright
+with PAD's and X's straps the full 24 um of its width, and CREF shields RREF and REFF.
 
 ![The drawn core, odenic_core, 15,032 um2 (KLayout view of build/gds/odenic_core.gds)](doc/odenic_core.png)
 
@@ -302,14 +326,14 @@ The datasheet for the tile integrator is doc/datasheet.md.
 
 The project needs `signoff`, the tested sign-off command of these machines. Only a last line
 of SIGNOFF PASS is signed off. The configuration of the whole circuit is `signoff/odenic.toml`,
-which includes the locked limits `signoff/odenic.limits.toml` and simulates the core from the
-netlist that `make extracted` makes from signoff's own extraction. That extraction gives every
-device pre_layout=0, which takes out gate charge that Magic's rules for this kit do not give
-back, so the sign-off netlist keeps the kit's default gate model and `make bound` runs signoff's
-own netlist beside it (design notes, "The bound without the gate's fringe"). The drawn core's
-configuration is `signoff/odenic_core.toml`, which includes the locked
-`signoff/odenic_core.limits.toml`. The locked limits of the bias, input, power-down and top cells
-stand in `signoff/` as copies until those cells are drawn. Items not met or not built yet are
+which includes the locked limits `signoff/odenic.limits.toml` and simulates the four leaves from
+the netlists that `make extracted` makes from signoff's own extractions. Those extractions give
+every device pre_layout=0, which takes out gate charge that Magic's rules for this kit do not give
+back, so the sign-off netlists keep the kit's default gate model and `make bound` runs signoff's
+own netlists beside them (design notes, "The bound without the gate's fringe"). Each drawn leaf
+has its own configuration (`signoff/odenic_core.toml`, `odenic_bias.toml`, `odenic_inbias.toml`
+and `odenic_pd.toml`), and `signoff/odenic_top.toml` signs off the top cell with every leaf in it,
+each including its locked limits file. Items not met or not built yet are
 listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Files
@@ -318,7 +342,8 @@ listed with their reasons in `signoff/pending`, which CI prints.
 |---|---|
 | cells/*.sch | the four leaf cells (xschem) |
 | cells/odenic.spice | the top cell |
-| layout/odenic_core.py | the core's layout script |
+| layout/odenic_*.py | the layout script of each leaf |
+| layout/odenic.py | the top's layout script, which places the leaves' GDS and draws the wires between them |
 | layout/rules.py | LU.b and the wide-line spacing rules, measured on a GDS |
 | benches/*.sp | the testbenches, with the reference environment in benches/environment.sp |
 | odenic/environment.py | the reference environment for the Python benches, read from benches/environment.sp |

@@ -22,7 +22,9 @@ an rppd resistor sets every current, so the currents do not follow VDD.
 
 Every figure in this datasheet names its run. "Core extracted" means the core comes from its
 Magic extraction (capacitance only, with the kit's default gate model) and the bias, input and
-power-down cells from their xschem schematics with estimated wire loads.
+power-down cells from their xschem schematics with estimated wire loads. Those runs were made
+before the other cells were drawn. The README's results give every row with all four leaves
+extracted.
 
 ## Block diagram
 
@@ -185,11 +187,24 @@ to zero, which leaves the ideal inverter.
 
 ## Layout and area
 
-The core is drawn by one KLayout script with the kit's PCells, 15,032 um2, clean in the kit's DRC
-deck and matched by LVS (`signoff run signoff/odenic_core.toml`). The input pair is a common
-centroid of eight units, M2 and MD are interleaved in one diffusion, the cmim C is four unit
-cells beside L, and R2 and RL lie side by side with a dummy at each end. The bias, input and
-power-down cells are not drawn yet.
+The whole circuit is drawn, each of its four cells by one KLayout script with the kit's PCells,
+and the top cell odenic places them and draws the wires between them. Every cell and the top are
+clean in the kit's DRC deck and matched by LVS (`signoff run` on signoff/odenic_core.toml,
+odenic_bias.toml, odenic_inbias.toml, odenic_pd.toml and odenic_top.toml).
+
+The outline runs from (-45.70, -81.60) to (127.99, 206.35) um in the cell's own coordinates,
+173.7 by 288.0 um, and the area is 50,014 um2 (core 15,032, bias 21,342, input network 2,167 and
+power-down cell 384 um2). Every port is on the left edge.
+
+| port | layer | label at (um) | pin |
+|---|---|---|---|
+| PAD | Metal3, with Metal4 and Metal5 over the same plate | (-45.20, 20.95) | 1.0 x 23.8 um |
+| REF | Metal1 | (-45.20, -8.36) | 1.0 x 0.4 um |
+| EN | Metal2 | (-45.20, 46.80) | 1.0 x 0.3 um |
+| VDD | Metal1 | (-45.20, 39.00) | 1.0 x 1.4 um |
+| VSS | Metal1 | (-45.20, -27.05) | 1.0 x 1.0 um |
+
+![The whole circuit, odenic, KLayout view of build/gds/odenic.gds](odenic.png)
 
 ![The drawn core, odenic_core, KLayout view of build/gds/odenic_core.gds](odenic_core.png)
 
@@ -209,7 +224,7 @@ locked corner, about 9%, and leaves Re(Zin) where it is (scratch decks on the ex
 
 ## Not covered
 
-The cell was simulated in ngspice only. The bias, input and power-down cells and the top cell
-are not drawn, and the core's wire resistance is not extracted. The crossings of rppd and cmim at
+The cell was simulated in ngspice only. The wire resistance of the cells and of the top is not
+extracted. The crossings of rppd and cmim at
 opposite corners, REF offset at the range's ends and signoff's own extraction with pre_layout=0
 leave L outside its window (signoff/pending). No electromigration check was run.

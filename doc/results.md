@@ -1,8 +1,9 @@
 # Results outside the sign-off rows
 
-These runs were made with `signoff sim`, with the core simulated from its extracted layout
-(Magic, capacitance only, with the kit's default gate model, `make extracted`) and the bias,
-input and power-down cells from their schematics with estimated wire loads, and with the pad and
+These runs were made with `signoff sim` before the bias, input and power-down cells were drawn,
+with the core simulated from its extracted layout (Magic, capacitance only, with the kit's
+default gate model, `make extracted`) and the other cells from their schematics with estimated
+wire loads, and with the pad and
 REF at 1.3 V (1.17 to 1.43 V), unless a section says otherwise. The rows of the specification and
 the project's own rows are in the README.
 
@@ -263,6 +264,31 @@ M2's sixteen drain strips lie between source strips at VDD. L to ret comes from 
 M2 and MD, since the L and ret buses run 1 um apart. n1 to n1r comes from their buses, 0.6 um
 apart, and from the neighbouring cascode units. t, s1, s1r and n1r help L by +4.32 nH.
 
+## Wiring budget of the top
+
+The top's nets were given a budget before the top was drawn, from the weights bench at ss_cold
+with the pad at 1.17 V and the core extracted (`signoff sim signoff/odenic.toml weights --corner
+ss_cold --at vpad=1.17`). The extracted figure is the top's own wiring: the capacitance of each
+net in the extraction of the whole circuit (build/extracted/odenic.spice, `make extracted`) less
+that of the same net in the four leaves' own extractions. VBT, VBN, EN_H and ENB_H are ac grounds
+and carry no weight.
+
+| net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |
+|---|---|---|---|---|---|
+| PAD | -46.0 | 10.0 | -0.46 | 0.0 | 0.00 |
+| X | -50.8 | 5.0 | -0.25 | 1.5 | -0.08 |
+| X to REFF | -51.5 | 0.5 | -0.03 | 0.1 | -0.01 |
+| REFF | 2.6 | 30.0 | 0.08 | 15.3 | 0.04 |
+| VBP | 2.0 | 30.0 | 0.06 | 7.9 | 0.02 |
+| VBT | none | | | 7.3 | |
+| VBN | none | | | 1.9 | |
+| EN_H | none | | | 4.0 | |
+| ENB_H | none | | | 4.8 | |
+
+Every net is within its budget. At tt the zin bench gives L = -43.12 nH on the whole extraction
+(`signoff sim signoff/odenic_top.toml zin --corner tt`) against -43.10 nH with the four leaves
+extracted and joined by the hand-written top (`signoff sim signoff/odenic.toml zin --corner tt`).
+
 ## Whole supply current against VDD
 
 `make supply` sweeps VDD at ff_hot and prints the largest deviation of the whole supply current
@@ -386,8 +412,7 @@ The kit's rppd makes thermal noise in .noise: a lone 1 kohm rppd in a scratch de
 
 The sf and fs corners and the crossings of rppd and cmim at opposite corners were not run in
 `make range`; scratch decks at three such points are in the design notes and signoff/pending. The
-headroom bench was not run at 3.3 V and runs on the schematic. The bias, input and power-down
-cells and the top cell are not drawn, so only the core is extracted, and its wire resistance is
-not extracted. The bound was run on the zin bench alone, at the locked corners. No
+headroom bench was not run at 3.3 V and runs on the schematic. `make range` was not run again on the
+four drawn leaves, and no wire resistance is extracted. The bound was run on the zin bench alone, at the locked corners. No
 electromigration check was run. The drive sweep ran at the locked corners only, without mismatch
 samples, and with a resistive source only.
