@@ -257,6 +257,9 @@ def locked_row(configuration, spec, values, statuses, pending, netlist):
 def own_row(configuration, spec, values, statuses, pending, netlist):
     name = spec["name"]
     label, percent, found = describe(spec, values)
+    # a pending row that the report marks as an error is printed with no value, and any other gap still fails
+    if not found and statuses.get(name) == "error" and f"{configuration}:spec:{name}" in pending:
+        return f"| {label} | {limit_text(spec, percent)} | no value | | pending, {netlist} |"
     check_corners(spec, found)
     where, value, _ = worst(spec, found)
     status = status_text(spec, found, statuses, pending, configuration, netlist)
