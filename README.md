@@ -69,46 +69,50 @@ is not met or not built yet.
 <!-- The block below is written by doc/results_table.py (make table) from the last sign-off run. Edit the generator, not the block. -->
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| inductance at 100 MHz, typical corner | zin | -75 to -25 nH | -43.9 |  |  | met, core extracted |
-| inductance at 100 MHz | zin | -75 to -25 nH | -43.9 | -45.0 | -47.5 | met, core extracted |
-| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.952 | 0.858 | 1.033 | met, core extracted |
-| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -232.1 | -204.5 | -266.7 | met, core extracted |
-| inductance, 20 mismatch samples | zin | -75 to -25 nH | -46.1 to -40.3 | -47.5 to -40.9 | -49.5 to -44.1 | met, core extracted |
-| step settling to 1% | step | at most 200 ns | 1.96 | 2.00 | 1.92 | met, core extracted |
-| oscillation after the step | step | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core extracted |
-| pad settling after wake-up | wake | at most 200 ns | 107.6 | 111.5 | 99.4 | met, core extracted |
-| oscillation after wake-up | wake | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core extracted |
-| supply current within 2% after EN | wake | at most 250 ns | 91.6 | 93.5 | 84.3 | met, core extracted |
-| power-on, 1 us ramp | por_1us | at most 2 us | 0.00 | 0.00 | 0.00 | met, core extracted |
-| power-on, 100 us ramp | por_100us | at most 2 us | 0.00 | 0.00 | 0.00 | met, core extracted |
-| active power at 3.3 V, 27 C | wake | at most 15 mW | 11.89 |  |  | met, core extracted |
-| power-down current at ff_hot | wake | at most 1 uA |  |  | 0.010 | met, core extracted |
-| model against transistors, L at 100 MHz | model | at most 15% | 4.9 | 4.5 | 4.9 | met, core extracted |
-| noise at 100 MHz | noise | at most 5 nV/rtHz | 10.33 |  |  | missed, stretch, core extracted |
-| mismatch sigma of L over its mean | zin | at most 5% | 4.4 |  |  | met, stretch, core extracted |
-| inductance at 100 MHz on the core alone (odenic_core) | zin | -75 to -25 nH | -43.9 | -45.0 | -47.5 | met, core extracted |
+| inductance at 100 MHz, typical corner | zin | -75 to -25 nH | -43.1 |  |  | met, core and bias and inbias and pd extracted |
+| inductance at 100 MHz | zin | -75 to -25 nH | -43.1 | -44.3 | -46.7 | met, core and bias and inbias and pd extracted |
+| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.965 | 0.868 | 1.051 | met, core and bias and inbias and pd extracted |
+| Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -232.1 | -204.7 | -266.7 | met, core and bias and inbias and pd extracted |
+| inductance, 20 mismatch samples | zin | -75 to -25 nH | -46.4 to -40.1 | -47.7 to -40.8 | -50.2 to -43.8 | met, core and bias and inbias and pd extracted |
+| step settling to 1% | step | at most 200 ns | 1.96 | 2.00 | 1.93 | met, core and bias and inbias and pd extracted |
+| oscillation after the step | step | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up | wake | at most 200 ns | 141.5 | 148.8 | 134.1 | met, core and bias and inbias and pd extracted |
+| oscillation after wake-up | wake | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core and bias and inbias and pd extracted |
+| supply current within 2% after EN | wake | at most 250 ns | 125.5 | 132.8 | 116.1 | met, core and bias and inbias and pd extracted |
+| power-on, 1 us ramp | por_1us | at most 2 us | 0.10 | 0.01 | 0.17 | met, core and bias and inbias and pd extracted |
+| power-on, 100 us ramp | por_100us | at most 2 us | 0.00 | 0.00 | 0.00 | met, core and bias and inbias and pd extracted |
+| active power at 3.3 V, 27 C | wake | at most 15 mW | 11.89 |  |  | met, core and bias and inbias and pd extracted |
+| power-down current at ff_hot | wake | at most 1 uA |  |  | 0.010 | met, core and bias and inbias and pd extracted |
+| model against transistors, L at 100 MHz | model | at most 15% | 5.8 | 5.2 | 6.0 | met, core and bias and inbias and pd extracted |
+| noise at 100 MHz | noise | at most 5 nV/rtHz | 10.20 |  |  | missed, stretch, core and bias and inbias and pd extracted |
+| mismatch sigma of L over its mean | zin | at most 5% | 4.0 |  |  | met, stretch, core and bias and inbias and pd extracted |
+| supply current within 2% after EN on the bias alone (odenic_bias) | wake | at most 250 ns | 125.5 | 132.8 | 116.1 | met, bias extracted |
+| inductance at 100 MHz on the core alone (odenic_core) | zin | -75 to -25 nH | -43.1 | -44.3 | -46.7 | met, core extracted |
+| Re at 100 MHz on the input network alone (odenic_inbias) | zin | -450 to -150 ohm | -232.1 | -204.7 | -266.7 | met, inbias extracted |
+| power-down current at ff_hot on the power-down cell alone (odenic_pd) | wake | at most 1 uA |  |  | 0.010 | met, pd extracted |
+| inductance at 100 MHz on the whole drawn circuit (odenic_top) | zin | -75 to -25 nH | -43.1 | -44.3 | -46.7 | met, odenic extracted |
 
 The project adds rows of its own in the same run. Each shows its worst figure over the corners
 and the settings it runs at, the one with the least margin to its limit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -42.8 | tt, pad 1.17 V | met, core extracted |
-| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -195.4 | ss_cold, pad 1.43 V | met, core extracted |
-| step settling with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 3.27 | ss_cold, pad 1.43 V | met, core extracted |
-| pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 111.4 | ss_cold, pad 1.43 V | met, core extracted |
-| supply current within 2% after EN with the pad and REF at 1.17 V and 1.43 V | at most 250 ns | 95.4 | ss_cold, pad 1.43 V | met, core extracted |
-| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -42.7 | ss_cold, VDD 3.6 V, pad 1.43 V | met, core extracted |
-| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -54.3 | ff_hot, VDD 3.0 V, pad 1.43 V | met, core extracted |
-| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | at most 15 mW | 12.37 | tt, pad 1.43 V | met, core extracted |
-| supply current, largest deviation over 3.07 to 3.6 V | at most 1% | 0.75 | ss_cold, pad 1.43 V | met, core extracted |
-| L(20 MHz)/L(100 MHz) | 0.7 to 1.3 | 1.237 | ss_cold | met, core extracted |
-| L with REF 20 mV off the pad | -75 to -25 nH | -29.7 | tt, REF -20 mV | met, core extracted |
-| Re with REF 20 mV off the pad | -450 to -150 ohm | -192.5 | ss_cold, REF -20 mV | met, core extracted |
-| kick current over the reference current, bias running | at most 1% | 8.7e-06 | ff_hot | met, core extracted |
-| kick current over the reference current at 3.6 V and -40 C | at most 1% | 1.1e-10 | tt, temperature -40 C, VDD 3.6 V | met, core extracted |
-| L near the range's largest, wcs passives at 85 C, 3.0 V, pad 1.43 V | -75 to -25 nH | -67.4 | ss_cold, temperature 85 C, VDD 3.0 V, pad 1.43 V | met, core extracted |
-| Re near the range's smallest, ff MOS at -40 C, 3.6 V, pad 1.43 V | -450 to -150 ohm | -160.6 | ff_hot, temperature -40 C, VDD 3.6 V, pad 1.43 V | met, core extracted |
+| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -41.9 | tt, pad 1.17 V | met, core and bias and inbias and pd extracted |
+| Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -195.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| step settling with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 3.31 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 149.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| supply current within 2% after EN with the pad and REF at 1.17 V and 1.43 V | at most 250 ns | 133.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -41.9 | ss_cold, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -53.4 | ff_hot, VDD 3.0 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | at most 15 mW | 12.37 | tt, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| supply current, largest deviation over 3.07 to 3.6 V | at most 1% | 0.75 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| L(20 MHz)/L(100 MHz) | 0.7 to 1.3 | 1.238 | ss_cold | met, core and bias and inbias and pd extracted |
+| L with REF 20 mV off the pad | -75 to -25 nH | -28.9 | tt, REF -20 mV | met, core and bias and inbias and pd extracted |
+| Re with REF 20 mV off the pad | -450 to -150 ohm | -192.6 | ss_cold, REF -20 mV | met, core and bias and inbias and pd extracted |
+| kick current over the reference current, bias running | at most 1% | no value | | pending, core and bias and inbias and pd extracted |
+| kick current over the reference current at 3.6 V and -40 C | at most 1% | no value | | pending, core and bias and inbias and pd extracted |
+| L near the range's largest, wcs passives at 85 C, 3.0 V, pad 1.43 V | -75 to -25 nH | -65.9 | ss_cold, temperature 85 C, VDD 3.0 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| Re near the range's smallest, ff MOS at -40 C, 3.6 V, pad 1.43 V | -450 to -150 ohm | -160.7 | ff_hot, temperature -40 C, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
 <!-- End of the block written by doc/results_table.py. -->
 
 Two circuit faults are planted in copies of the project by `signoff run`. In dead_startup the
