@@ -87,8 +87,8 @@ plots: layout
 	$(KLAYOUT) -r doc/plot_layout.py -rd gds=build/gds/odenic_core.gds -rd output=doc/odenic_core.png
 	$(KLAYOUT) -r doc/plot_layout.py -rd gds=build/gds/odenic.gds -rd output=doc/odenic.png
 
-# The README's results block from the last sign-off run of signoff/odenic.toml and
-# signoff/odenic_core.toml, with the limits of the locked files and the pending list.
+# The README's results block from the last sign-off run of every configuration in signoff/, with
+# the limits of the locked files and the pending list.
 table:
 	python3 doc/results_table.py README.md
 

@@ -77,8 +77,9 @@ bias, bias_ports = place("odenic_bias", 0.0, bias_y)
 inbias_cell = layout.cell("odenic_inbias").dbbox()
 LEFT_COLUMN = -10.0
 x_core = port(core_ports, "X", "Metal2")
-inbias_x_pin = 48.5
-inbias, inbias_ports = place("odenic_inbias", LEFT_COLUMN - inbias_cell.width(), x_core[1] - inbias_x_pin)
+inbias_x_pin = [shape.dtext.y for shape in layout.cell("odenic_inbias").shapes(layout.layer(*TEXTS["Metal2"])).each()
+                if shape.is_text() and shape.text_string == "X"]
+inbias, inbias_ports = place("odenic_inbias", LEFT_COLUMN - inbias_cell.width(), x_core[1] - inbias_x_pin[0])
 pd_cell = layout.cell("odenic_pd").dbbox()
 pd, pd_ports = place("odenic_pd", LEFT_COLUMN - pd_cell.width(), bias_y + pd_cell.height(), mirror=True)
 left = inbias.left

@@ -543,3 +543,19 @@ drawn box in the bias is snapped to it. Via arrays of more than three rows and c
 0.29 um between vias one way, so the input network's straps use a 0.48 um column pitch. The
 power-down cell's first well tie sat 0.60 um inside the well where thick oxide needs 0.62 um,
 and its gate pads were under Metal1's minimum area.
+
+### The top's first VBT drop missed the core's strip
+
+The first top joined the bias's VBT to the core with a Metal5 drop that stopped at the core's top
+edge, but the core's VBT strip on Metal5 ends at y = 28 um, so LVS found VBT in two pieces (the
+bias and power-down cell on one, the core's decoupling and tail gate on the other). The drop now
+runs down to y = 27 um. The same first cut landed VBP on the core's Metal1 pad with a 0.29 um
+Metal2 square, under Metal2's minimum area, and the landing is now 0.6 um long.
+
+### The start-up rows lost their probes
+
+The startup bench reads the currents of the kick devices MSU and MSUP by their schematic names.
+Once the bias is extracted, its devices are renumbered and the bench gives no value, so both
+kick rows are pending until the bench senses the kick another way. The dead_startup fault also
+changed only the bias schematic, so signoff refused the extraction as a different circuit. The
+fault now makes the same change in layout/odenic_bias.py and rebuilds the layout and extraction.
