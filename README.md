@@ -58,7 +58,7 @@ resistance. The second runs the tests.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/odenic.toml` in one CI run on a clean clone,
+Every figure below comes from `signoff run` of every configuration in `signoff/`, in one CI run on a clean clone,
 at the three locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C),
 with the pad and REF at 1.3 V. Each of the four leaves is simulated from its extracted layout
 (Magic, capacitance only, with the kit's default gate model), and signoff/odenic_top.toml holds L
@@ -172,7 +172,7 @@ R2, RL and the bias resistor Rb are all rppd.
 The bias is a constant-gm beta multiplier with an rppd Rb and wide-swing cascodes on thick
 oxide, whose gate lines come from branches of their own, so the currents that leave it do not
 follow VDD. A start-up branch kicks the loop and its cascode gates, and its kick devices carry
-no current once the loop runs (startup bench). VBT is a thin-oxide diode at the tail's length,
+no current once the loop runs (startup bench, on the bias schematic before the bias was drawn). VBT is a thin-oxide diode at the tail's length,
 fed by three loop units and by a branch that puts one VGS of a thick-oxide nMOS across an rppd,
 so that the tail's temperature coefficient lies between the two. It is decoupled by 10.8 pF of
 cmim in the core, so that the tail does not follow the pad at RF. VBP is a replica of M2C under
