@@ -10,7 +10,11 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Give each KLayout run its own TMPDIR, because the kit's PCell library writes and then deletes
+# one fixed file there at start-up, and two runs that start together (signoff builds its faults
+# side by side) can lose it to each other.
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEAVES := $(basename $(notdir $(wildcard layout/odenic_*.py)))
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 GDS := $(LEAF_GDS) $(if $(wildcard layout/odenic.py),build/gds/odenic.gds)
