@@ -180,6 +180,7 @@ drive: extracted
 
 budget: extracted
 	python3 sweeps/budget.py build/extracted/odenic_core_kit_gate.spice
+	python3 sweeps/budget.py build/extracted/odenic.spice --top cells/odenic.spice --leaves build/extracted
 
 # make plots draws doc/levels.png from this log and fails on any point that printed no L.
 levels: extracted
