@@ -1,11 +1,11 @@
 # odenic
 
-odenic is a negative-inductance IP for IHP SG13G2. It presents about -44 nH in series with
-about -232 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, core extracted). One
+odenic is a negative-inductance IP for IHP SG13G2. It presents about -43 nH in series with
+about -232 ohm at one dc-coupled pad from 20 to 300 MHz (zin bench, tt, four leaves extracted). One
 cell sits under each patch of a reconfigurable artificial magnetic conductor, where it cancels
 the grid's inductance and widens the tile's bandwidth. The tile is duty-cycled with the radio,
-so the cell powers down to nanoamperes and wakes in about 100 ns without ringing (wake bench,
-three corners, core extracted).
+so the cell powers down to nanoamperes and wakes in about 130 ns without ringing (wake bench,
+three corners, four leaves extracted).
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
@@ -126,11 +126,11 @@ drawn as M2, is caught by LVS.
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model bench of the same run dashed](doc/zin.png)
 
 Over the whole operating range the design keeps every figure inside its window. `make range`
-runs the zin bench (core extracted) at 81 points with typical passives and at 24 points of the eight passive
-crossings, and none lies outside. The worst points are L -64.9 nH at ff MOS, wcs passives, 85 C,
-3.0 V and the pad at 1.43 V, L(300)/L(50) 1.234 at ss MOS, bcs passives, 85 C, 3.6 V, 1.17 V, and
-Re(Zin) -165.8 ohm at ff MOS, typical passives, -40 C, 3.6 V, 1.43 V. Twenty mismatch samples at
-the first of them span -67.6 to -60.2 nH (`make mismatch_worst`). Every device that must stay
+runs the zin bench (four leaves extracted) at 81 points with typical passives and at 24 points of
+the eight passive crossings, and none lies outside. The worst points are L -63.4 nH at ff MOS, wcs
+passives, 85 C, 3.0 V and the pad at 1.43 V, L(300)/L(50) 1.257 at ss MOS, bcs passives, 85 C,
+3.6 V, 1.17 V, and Re(Zin) -165.8 ohm at ff MOS, typical passives, -40 C, 3.6 V, 1.43 V. Twenty
+mismatch samples at the first of them span -68.1 to -59.5 nH (`make mismatch_worst`). Every device that must stay
 saturated keeps 106.7 mV or more over the worst-case set (`make headroom`, schematic). The tables
 are in doc/results.md, and the points that lie outside the locked corners' reach, the passive
 corners crossed, REF offset at the range's ends and the pre_layout=0 bound, stand in
@@ -172,7 +172,7 @@ R2, RL and the bias resistor Rb are all rppd.
 The bias is a constant-gm beta multiplier with an rppd Rb and wide-swing cascodes on thick
 oxide, whose gate lines come from branches of their own, so the currents that leave it do not
 follow VDD. A start-up branch kicks the loop and its cascode gates, and its kick devices carry
-no current once the loop runs (startup bench, on the bias schematic before the bias was drawn). VBT is a thin-oxide diode at the tail's length,
+no current once the loop runs (startup bench, on the extracted bias). VBT is a thin-oxide diode at the tail's length,
 fed by three loop units and by a branch that puts one VGS of a thick-oxide nMOS across an rppd,
 so that the tail's temperature coefficient lies between the two. It is decoupled by 10.8 pF of
 cmim in the core, so that the tail does not follow the pad at RF. VBP is a replica of M2C under

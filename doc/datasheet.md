@@ -3,10 +3,10 @@
 ## Description
 
 odenic is a one-port negative-inductance cell for IHP SG13G2. At one dc-coupled pad it presents
-about -44 nH in series with about -232 ohm from 20 to 300 MHz (zin bench, tt, core extracted).
+about -43 nH in series with about -232 ohm from 20 to 300 MHz (zin bench, tt, four leaves extracted).
 One cell sits under each patch of a reconfigurable artificial magnetic conductor, where it
 cancels the grid's inductance. The cell is switched with the radio by one enable input. It draws
-a few nanoamperes when off and wakes in about 100 ns without ringing.
+a few nanoamperes when off and wakes in about 130 ns without ringing.
 
 The circuit is a CMOS Linvill negative-impedance inverter with R1 = 0, after Kshatri et al.,
 "A DC-Coupled Negative Inductance Circuit with Integrated Bias" (IEEE SoutheastCon 2013,
@@ -63,10 +63,10 @@ them, over the whole operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at
 
 | parameter | condition | figure | limit | run |
 |---|---|---|---|---|
-| L at 100 MHz | 105 points of the range and its passive crossings | -64.9 to -31.3 nH | -75 to -25 nH | make range, core extracted |
-| L(300 MHz)/L(50 MHz) | the same points | 0.794 to 1.234 | 0.7 to 1.3 | make range, core extracted |
-| Re(Zin) at 100 MHz | the same points | -308.1 to -165.8 ohm | -450 to -150 ohm | make range, core extracted |
-| L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -67.6 to -60.2 nH, sigma 3.4% | -75 to -25 nH | make mismatch_worst, core extracted |
+| L at 100 MHz | 105 points of the range and its passive crossings | -63.4 to -30.8 nH | -75 to -25 nH | make range, four leaves extracted |
+| L(300 MHz)/L(50 MHz) | the same points | 0.801 to 1.257 | 0.7 to 1.3 | make range, four leaves extracted |
+| Re(Zin) at 100 MHz | the same points | -308.2 to -165.8 ohm | -450 to -150 ohm | make range, four leaves extracted |
+| L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -68.1 to -59.5 nH, sigma 3.1% | -75 to -25 nH | make mismatch_worst, four leaves extracted |
 | whole supply current | 3.07 to 3.6 V, three corners, both pad ends | within 0.75% of its 3.6 V value | 1% | supply_flat row |
 | active power | 3.3 V, 27 C, pad 1.17 to 1.43 V | 11.4 to 12.4 mW | 15 mW | power_vpad row |
 | L at 100 MHz, REF 20 mV off the pad | three locked corners | -29.7 to -63.2 nH | -75 to -25 nH | l_100m_ref_offset row |
@@ -78,9 +78,9 @@ devices' gm. Below 50 MHz the magnitude of Im(Zin)/w moves by at most a quarter,
 from 0.80 at ff_hot to 1.24 at ss_cold (l_ratio_20_100 row), while Re(Zin) stays flat.
 
 Three sets of points lie outside the windows and are open (signoff/pending). With the rppd and
-the cmim at opposite corners L reaches -79.8 nH and -21.3 nH. With REF 20 mV off the pad at the
-ends of the range L reaches -85.9 nH and -20.1 nH. On signoff's own extraction, which takes out
-about 30% of each gate's charge, L reads -14.8 to -21.4 nH at the locked corners. The cell's L
+the cmim at opposite corners L reaches -78.8 nH and -20.6 nH. With REF 20 mV off the pad at the
+ends of the range L reaches -84.4 nH and -19.6 nH. On signoff's own extraction, which takes out
+about 30% of each gate's charge, L reads -14.1 to -20.7 nH at the locked corners. The cell's L
 rests on device capacitance for about 70% of C at L, so it follows the gate model.
 
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model dashed](zin.png)
@@ -111,7 +111,7 @@ reference environment, a 50-ohm port in parallel with the 504-ohm load, meets th
 locked corner. The 504-ohm load alone does not.
 
 `make drive` sweeps the port's source resistance upwards on the step bench at the three locked
-corners (core extracted). A point counts as stable where the 20 mV step settles within 200 ns
+corners (four leaves extracted). A point counts as stable where the 20 mV step settles within 200 ns
 with no sustained oscillation and where both the pad's dc level and the supply current lie within
 2% of their values with the 50-ohm source.
 
@@ -121,8 +121,9 @@ with no sustained oscillation and where both the pad's dc level and the supply c
 | ss_cold | 60 ohm | 70 ohm | supply current -3.1% |
 | ff_hot | 80 ohm | 90 ohm | supply current -2.3% |
 
-The step itself settles within 11 ns at every point up to 2 kohm, so settling alone does not show
-the boundary. Above it the pad runs away from the port's level. The tile must therefore drive the
+The step itself settles within 4.2 ns at every point up to 2 kohm but one, tt at 500 ohm, where the
+pad is still drifting 3 us after the step, so settling alone does not show the boundary. Above it
+the pad runs away from the port's level. The tile must therefore drive the
 pad through 60 ohm or less, dc included. The full table is in doc/results.md.
 
 ## Power-down and wake-up
@@ -132,10 +133,10 @@ VSS and VBP to VDD, and every gate of the bias goes to its off rail. No line is 
 capacitance, so the off time has no upper bound. The power-down current at ff_hot is in the
 README's table (i_pd row).
 
-When EN rises, the supply current reaches 2% of its final value and the pad settles within 1% in
-about 100 ns, with no ringing (wake, wake_settle and their rows at the rail's ends in the README's
-table). From
-a supply ramp with EN high the bias starts as VDD crosses 3.0 V on ramps of 1 us and 100 us
+When EN rises, the supply current comes within 2% of its final value in 116 to 133 ns and the pad
+settles within 1% in at most 149 ns, with no ringing (wake and wake_settle rows at the three
+locked corners, four leaves extracted, and their rows at the rail's ends in the README's table).
+From a supply ramp with EN high the bias starts as VDD crosses 3.0 V on ramps of 1 us and 100 us
 (por rows), because the currents no longer follow VDD.
 
 ![The pad and the supply current at wake-up, wake bench, three corners, core extracted](wake.png)

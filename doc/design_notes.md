@@ -86,7 +86,9 @@ corners, and the datasheet states the sensitivity. At the ends of make range the
 takes L to -82.1 nH (ff MOS, wcs passives, 85 C, 3.0 V, pad 1.3 V, REF 20 mV high) and to
 -20.1 nH (ff MOS, typical passives, -40 C, 3.6 V, pad 1.3 V, REF 20 mV low), in one run of the
 zin bench with those two points added as corners, and to -85.9 nH at the first point with the
-pad at 1.43 V (make mismatch_worst). That stands in signoff/pending.
+pad at 1.43 V (make mismatch_worst). With all four leaves drawn the same points read -80.5,
+-19.6 and -84.4 nH (signoff sim of the zin bench at those points, and make mismatch_worst). That
+stands in signoff/pending.
 
 ### The bound without the gate's fringe
 
@@ -117,7 +119,8 @@ A lead that tracks the gate model follows the MOS corner and leaves the cmim at 
 and a lead that tracks the cmim leaves the gate model uncompensated. The core keeps the cmim
 lead, and the bound stands in signoff/pending as out of reach with this core. Holding both needs
 L made of less device capacitance, which means smaller loop-phase and node-X terms before a
-larger share of cmim.
+larger share of cmim. With all four leaves drawn the bound reads -15.8, -20.7 and -14.1 nH
+(make bound), within 0.7 nH of the figures with the core alone drawn.
 
 ### The passive corners crossed
 
@@ -127,7 +130,9 @@ and the pad at 1.43 V, and -21.3 nH at ff MOS, rppd bcs, cmim wcs, -40 C, 3.6 V,
 L(300)/L(50) reads 1.389 at ff MOS, rppd bcs, cmim wcs, 85 C, 3.6 V, 1.17 V (scratch decks on the
 extraction). The cmim corner acts on the whole lead, while RL and the return follow the rppd
 corner. The two lead attempts above move these points to -70.9, -22.0 nH and 1.321 (pMOS lead)
-and -77.8, -24.0 nH and 1.246 (mixed lead), so neither closes them. They stand in
+and -77.8, -24.0 nH and 1.246 (mixed lead), so neither closes them. With all four leaves drawn
+the three points read -78.8 nH, -20.6 nH and 1.448 (signoff sim of the zin bench, with the points
+as corners of a scratch configuration that includes signoff/odenic.toml). They stand in
 signoff/pending.
 
 ## Model
@@ -554,8 +559,20 @@ Metal2 square, under Metal2's minimum area, and the landing is now 0.6 um long.
 
 ### The start-up rows lost their probes
 
-The startup bench reads the currents of the kick devices MSU and MSUP by their schematic names.
-Once the bias is extracted, its devices are renumbered and the bench gives no value, so both
-kick rows are pending until the bench senses the kick another way. The dead_startup fault also
-changed only the bias schematic, so signoff refused the extraction as a different circuit. The
-fault now makes the same change in layout/odenic_bias.py and rebuilds the layout and extraction.
+The startup bench read the currents of the kick devices MSU and MSUP by their schematic names.
+Once the bias was extracted, its devices were renumbered and the bench gave no value, so both
+kick rows were pending. The startup bench is now a command (odenic/startup_bench.py) that finds
+the kick devices as the MOS under the start-up node sx, and M1 as the nMOS under vn between VSS
+and the source of M1C, in whichever netlist signoff gives, and probes them by the names it finds.
+At tt it reads 6.2e-8 % on the extracted bias and on its schematic alike (signoff sim, startup
+bench). The dead_startup fault also changed only the bias schematic, so signoff refused the
+extraction as a different circuit. The fault now makes the same change in layout/odenic_bias.py
+and rebuilds the layout and extraction.
+
+### Two fault builds lost the PCell library's file
+
+In one CI run the load_length fault's build failed with no such file /tmp/bondpad_code_pre.py.
+The kit's PCell library writes that one file in the temporary folder when KLayout starts and
+deletes it once read, and signoff builds its faults side by side, so two KLayout runs that start
+together can delete it under each other. The Makefile now gives each KLayout run a TMPDIR of its
+own under build/tmp.

@@ -15,13 +15,13 @@ corners with typical passives, each at -40, 27 and 85 C, 3.0, 3.3 and 3.6 V and 
 1.17, 1.3 and 1.43 V (81 points). The eight crossings of `make crossings` (slow MOS with bcs
 passives, fast MOS with wcs passives, each at -40 and 85 C and at 3.0 and 3.6 V) run at the three
 pad levels (24 points). `sweeps/range.py` marks each point against the windows of the l_100m,
-l_ratio and re_100m rows. All 105 points lie inside.
+l_ratio and re_100m rows. The runs are on the four extracted leaves. All 105 points lie inside.
 
 | figure | worst value | where | margin to the nearer limit |
 |---|---|---|---|
-| l_100m_nh | -64.86 | ff_wcs_hot_3v0 1.43 | 13.5% |
-| l_ratio_300_50 | 1.234 | ss_bcs_hot_3v6 1.17 | 5.1% |
-| re_100m_ohm | -165.8 | ff_typ -40 3.6 1.43 | 10.5% |
+| l_100m_nh | -63.45 | ff_wcs_hot_3v0 1.43 | 15.4% |
+| l_ratio_300_50 | 1.257 | ss_bcs_hot_3v6 1.17 | 3.3% |
+| re_100m_ohm | -165.8 | ff_typ -40 3.6 1.43 | 10.6% |
 
 The worst L and the worst Re(Zin) lie at points that no locked corner carries, since ff_wcs_hot
 pairs fast MOS with wcs passives and ff_typ has typical passives. The own rows l_100m_range_worst
@@ -30,133 +30,134 @@ and re_100m_range_worst hold the nearest points that the locked corners reach: s
 
 | corner | temp (C) | vdd (V) | vpad (V) | L (nH) | L(300)/L(50) | Re (ohm) | windows |
 |---|---|---|---|---|---|---|---|
-| tt_typ | -40 | 3.0 | 1.17 | -35.6 | 0.942 | -194.3 | inside |
-| tt_typ | -40 | 3.0 | 1.3 | -35.8 | 0.883 | -184.7 | inside |
-| tt_typ | -40 | 3.0 | 1.43 | -36.8 | 0.834 | -177.3 | inside |
-| tt_typ | -40 | 3.3 | 1.17 | -34.7 | 0.949 | -193.3 | inside |
-| tt_typ | -40 | 3.3 | 1.3 | -34.7 | 0.890 | -183.6 | inside |
-| tt_typ | -40 | 3.3 | 1.43 | -35.3 | 0.843 | -176.1 | inside |
-| tt_typ | -40 | 3.6 | 1.17 | -34.0 | 0.954 | -192.4 | inside |
-| tt_typ | -40 | 3.6 | 1.3 | -34.0 | 0.894 | -182.7 | inside |
-| tt_typ | -40 | 3.6 | 1.43 | -34.4 | 0.846 | -175.1 | inside |
-| tt_typ | 27 | 3.0 | 1.17 | -44.0 | 1.017 | -242.4 | inside |
-| tt_typ | 27 | 3.0 | 1.3 | -45.5 | 0.939 | -233.5 | inside |
-| tt_typ | 27 | 3.0 | 1.43 | -47.7 | 0.876 | -226.7 | inside |
-| tt_typ | 27 | 3.3 | 1.17 | -42.8 | 1.030 | -241.1 | inside |
-| tt_typ | 27 | 3.3 | 1.3 | -43.9 | 0.952 | -232.1 | inside |
-| tt_typ | 27 | 3.3 | 1.43 | -45.6 | 0.890 | -225.0 | inside |
-| tt_typ | 27 | 3.6 | 1.17 | -41.9 | 1.038 | -240.0 | inside |
-| tt_typ | 27 | 3.6 | 1.3 | -43.0 | 0.959 | -230.9 | inside |
-| tt_typ | 27 | 3.6 | 1.43 | -44.4 | 0.897 | -223.8 | inside |
-| tt_typ | 85 | 3.0 | 1.17 | -53.5 | 1.082 | -294.4 | inside |
-| tt_typ | 85 | 3.0 | 1.3 | -56.1 | 0.986 | -286.4 | inside |
-| tt_typ | 85 | 3.0 | 1.43 | -59.6 | 0.908 | -280.2 | inside |
-| tt_typ | 85 | 3.3 | 1.17 | -51.8 | 1.101 | -292.7 | inside |
-| tt_typ | 85 | 3.3 | 1.3 | -54.0 | 1.006 | -284.5 | inside |
-| tt_typ | 85 | 3.3 | 1.43 | -56.7 | 0.930 | -278.1 | inside |
-| tt_typ | 85 | 3.6 | 1.17 | -50.7 | 1.113 | -291.3 | inside |
-| tt_typ | 85 | 3.6 | 1.3 | -52.7 | 1.017 | -283.0 | inside |
-| tt_typ | 85 | 3.6 | 1.43 | -55.2 | 0.941 | -276.5 | inside |
-| ss_typ | -40 | 3.0 | 1.17 | -39.5 | 0.950 | -209.3 | inside |
-| ss_typ | -40 | 3.0 | 1.3 | -39.3 | 0.893 | -198.1 | inside |
-| ss_typ | -40 | 3.0 | 1.43 | -39.9 | 0.845 | -189.5 | inside |
-| ss_typ | -40 | 3.3 | 1.17 | -38.4 | 0.959 | -208.2 | inside |
-| ss_typ | -40 | 3.3 | 1.3 | -37.8 | 0.903 | -196.9 | inside |
-| ss_typ | -40 | 3.3 | 1.43 | -37.9 | 0.857 | -188.1 | inside |
-| ss_typ | -40 | 3.6 | 1.17 | -37.7 | 0.965 | -207.3 | inside |
-| ss_typ | -40 | 3.6 | 1.3 | -37.0 | 0.908 | -196.0 | inside |
-| ss_typ | -40 | 3.6 | 1.43 | -36.9 | 0.862 | -187.2 | inside |
-| ss_typ | 27 | 3.0 | 1.17 | -47.4 | 1.034 | -257.0 | inside |
-| ss_typ | 27 | 3.0 | 1.3 | -48.4 | 0.955 | -246.7 | inside |
-| ss_typ | 27 | 3.0 | 1.43 | -50.5 | 0.889 | -238.7 | inside |
-| ss_typ | 27 | 3.3 | 1.17 | -45.9 | 1.050 | -255.6 | inside |
-| ss_typ | 27 | 3.3 | 1.3 | -46.4 | 0.973 | -245.1 | inside |
-| ss_typ | 27 | 3.3 | 1.43 | -47.7 | 0.911 | -237.0 | inside |
-| ss_typ | 27 | 3.6 | 1.17 | -45.0 | 1.059 | -254.5 | inside |
-| ss_typ | 27 | 3.6 | 1.3 | -45.4 | 0.982 | -244.0 | inside |
-| ss_typ | 27 | 3.6 | 1.43 | -46.3 | 0.920 | -235.8 | inside |
-| ss_typ | 85 | 3.0 | 1.17 | -56.3 | 1.109 | -308.1 | inside |
-| ss_typ | 85 | 3.0 | 1.3 | -58.5 | 1.010 | -298.9 | inside |
-| ss_typ | 85 | 3.0 | 1.43 | -61.9 | 0.927 | -291.8 | inside |
-| ss_typ | 85 | 3.3 | 1.17 | -54.3 | 1.134 | -306.3 | inside |
-| ss_typ | 85 | 3.3 | 1.3 | -55.8 | 1.037 | -296.9 | inside |
-| ss_typ | 85 | 3.3 | 1.43 | -58.1 | 0.959 | -289.6 | inside |
-| ss_typ | 85 | 3.6 | 1.17 | -53.1 | 1.148 | -305.0 | inside |
-| ss_typ | 85 | 3.6 | 1.3 | -54.4 | 1.051 | -295.5 | inside |
-| ss_typ | 85 | 3.6 | 1.43 | -56.3 | 0.973 | -288.0 | inside |
-| ff_typ | -40 | 3.0 | 1.17 | -33.0 | 0.928 | -182.5 | inside |
-| ff_typ | -40 | 3.0 | 1.3 | -33.8 | 0.867 | -174.3 | inside |
-| ff_typ | -40 | 3.0 | 1.43 | -35.0 | 0.820 | -168.0 | inside |
-| ff_typ | -40 | 3.3 | 1.17 | -32.2 | 0.934 | -181.5 | inside |
-| ff_typ | -40 | 3.3 | 1.3 | -32.8 | 0.873 | -173.2 | inside |
-| ff_typ | -40 | 3.3 | 1.43 | -33.8 | 0.825 | -166.8 | inside |
-| ff_typ | -40 | 3.6 | 1.17 | -31.6 | 0.939 | -180.5 | inside |
-| ff_typ | -40 | 3.6 | 1.3 | -32.1 | 0.876 | -172.2 | inside |
-| ff_typ | -40 | 3.6 | 1.43 | -33.1 | 0.828 | -165.8 | inside |
-| ff_typ | 27 | 3.0 | 1.17 | -42.3 | 0.993 | -231.4 | inside |
-| ff_typ | 27 | 3.0 | 1.3 | -44.2 | 0.915 | -223.8 | inside |
-| ff_typ | 27 | 3.0 | 1.43 | -46.7 | 0.855 | -217.9 | inside |
-| ff_typ | 27 | 3.3 | 1.17 | -41.2 | 1.003 | -230.1 | inside |
-| ff_typ | 27 | 3.3 | 1.3 | -42.9 | 0.925 | -222.3 | inside |
-| ff_typ | 27 | 3.3 | 1.43 | -45.0 | 0.866 | -216.3 | inside |
-| ff_typ | 27 | 3.6 | 1.17 | -40.4 | 1.010 | -228.9 | inside |
-| ff_typ | 27 | 3.6 | 1.3 | -42.0 | 0.931 | -221.1 | inside |
-| ff_typ | 27 | 3.6 | 1.43 | -44.0 | 0.871 | -215.0 | inside |
-| ff_typ | 85 | 3.0 | 1.17 | -52.6 | 1.044 | -284.6 | inside |
-| ff_typ | 85 | 3.0 | 1.3 | -55.7 | 0.952 | -277.6 | inside |
-| ff_typ | 85 | 3.0 | 1.43 | -59.5 | 0.881 | -272.4 | inside |
-| ff_typ | 85 | 3.3 | 1.17 | -51.1 | 1.059 | -282.8 | inside |
-| ff_typ | 85 | 3.3 | 1.3 | -53.9 | 0.967 | -275.7 | inside |
-| ff_typ | 85 | 3.3 | 1.43 | -57.1 | 0.896 | -270.3 | inside |
-| ff_typ | 85 | 3.6 | 1.17 | -50.0 | 1.069 | -281.3 | inside |
-| ff_typ | 85 | 3.6 | 1.3 | -52.7 | 0.976 | -274.1 | inside |
-| ff_typ | 85 | 3.6 | 1.43 | -55.7 | 0.904 | -268.6 | inside |
-| ss_bcs_cold_3v0 |  |  | 1.17 | -33.6 | 1.027 | -201.8 | inside |
-| ss_bcs_cold_3v0 |  |  | 1.3 | -33.6 | 0.958 | -191.4 | inside |
-| ss_bcs_cold_3v0 |  |  | 1.43 | -34.4 | 0.898 | -183.5 | inside |
-| ss_bcs_cold_3v6 |  |  | 1.17 | -31.8 | 1.049 | -199.7 | inside |
-| ss_bcs_cold_3v6 |  |  | 1.3 | -31.3 | 0.981 | -189.3 | inside |
-| ss_bcs_cold_3v6 |  |  | 1.43 | -31.3 | 0.924 | -181.1 | inside |
-| ss_bcs_hot_3v0 |  |  | 1.17 | -50.9 | 1.179 | -299.0 | inside |
-| ss_bcs_hot_3v0 |  |  | 1.3 | -53.2 | 1.065 | -290.9 | inside |
-| ss_bcs_hot_3v0 |  |  | 1.43 | -56.8 | 0.969 | -284.7 | inside |
-| ss_bcs_hot_3v6 |  |  | 1.17 | -47.5 | 1.234 | -295.7 | inside |
-| ss_bcs_hot_3v6 |  |  | 1.3 | -48.7 | 1.123 | -287.1 | inside |
-| ss_bcs_hot_3v6 |  |  | 1.43 | -50.5 | 1.034 | -280.3 | inside |
-| ff_wcs_cold_3v0 |  |  | 1.17 | -37.9 | 0.888 | -188.1 | inside |
-| ff_wcs_cold_3v0 |  |  | 1.3 | -38.7 | 0.835 | -179.6 | inside |
-| ff_wcs_cold_3v0 |  |  | 1.43 | -40.1 | 0.794 | -173.1 | inside |
-| ff_wcs_cold_3v6 |  |  | 1.17 | -36.5 | 0.896 | -186.1 | inside |
-| ff_wcs_cold_3v6 |  |  | 1.3 | -37.1 | 0.842 | -177.5 | inside |
-| ff_wcs_cold_3v6 |  |  | 1.43 | -38.1 | 0.801 | -170.9 | inside |
-| ff_wcs_hot_3v0 |  |  | 1.17 | -57.3 | 1.023 | -291.2 | inside |
-| ff_wcs_hot_3v0 |  |  | 1.3 | -60.7 | 0.935 | -283.9 | inside |
-| ff_wcs_hot_3v0 |  |  | 1.43 | -64.9 | 0.866 | -278.5 | inside |
-| ff_wcs_hot_3v6 |  |  | 1.17 | -54.8 | 1.045 | -288.0 | inside |
-| ff_wcs_hot_3v6 |  |  | 1.3 | -57.8 | 0.955 | -280.6 | inside |
-| ff_wcs_hot_3v6 |  |  | 1.43 | -61.3 | 0.886 | -274.9 | inside |
+| tt_typ | -40 | 3.0 | 1.17 | -35.0 | 0.952 | -194.4 | inside |
+| tt_typ | -40 | 3.0 | 1.3 | -35.3 | 0.890 | -184.8 | inside |
+| tt_typ | -40 | 3.0 | 1.43 | -36.2 | 0.841 | -177.4 | inside |
+| tt_typ | -40 | 3.3 | 1.17 | -34.1 | 0.959 | -193.3 | inside |
+| tt_typ | -40 | 3.3 | 1.3 | -34.1 | 0.898 | -183.7 | inside |
+| tt_typ | -40 | 3.3 | 1.43 | -34.7 | 0.849 | -176.1 | inside |
+| tt_typ | -40 | 3.6 | 1.17 | -33.4 | 0.964 | -192.4 | inside |
+| tt_typ | -40 | 3.6 | 1.3 | -33.4 | 0.902 | -182.7 | inside |
+| tt_typ | -40 | 3.6 | 1.43 | -33.9 | 0.853 | -175.2 | inside |
+| tt_typ | 27 | 3.0 | 1.17 | -43.2 | 1.033 | -242.5 | inside |
+| tt_typ | 27 | 3.0 | 1.3 | -44.7 | 0.951 | -233.6 | inside |
+| tt_typ | 27 | 3.0 | 1.43 | -46.9 | 0.886 | -226.7 | inside |
+| tt_typ | 27 | 3.3 | 1.17 | -41.9 | 1.046 | -241.2 | inside |
+| tt_typ | 27 | 3.3 | 1.3 | -43.1 | 0.965 | -232.1 | inside |
+| tt_typ | 27 | 3.3 | 1.43 | -44.8 | 0.901 | -225.1 | inside |
+| tt_typ | 27 | 3.6 | 1.17 | -41.1 | 1.054 | -240.1 | inside |
+| tt_typ | 27 | 3.6 | 1.3 | -42.1 | 0.972 | -231.0 | inside |
+| tt_typ | 27 | 3.6 | 1.43 | -43.7 | 0.908 | -223.9 | inside |
+| tt_typ | 85 | 3.0 | 1.17 | -52.3 | 1.105 | -294.5 | inside |
+| tt_typ | 85 | 3.0 | 1.3 | -54.9 | 1.004 | -286.4 | inside |
+| tt_typ | 85 | 3.0 | 1.43 | -58.5 | 0.923 | -280.3 | inside |
+| tt_typ | 85 | 3.3 | 1.17 | -50.6 | 1.125 | -292.8 | inside |
+| tt_typ | 85 | 3.3 | 1.3 | -52.8 | 1.025 | -284.5 | inside |
+| tt_typ | 85 | 3.3 | 1.43 | -55.6 | 0.946 | -278.1 | inside |
+| tt_typ | 85 | 3.6 | 1.17 | -49.5 | 1.138 | -291.4 | inside |
+| tt_typ | 85 | 3.6 | 1.3 | -51.5 | 1.036 | -283.0 | inside |
+| tt_typ | 85 | 3.6 | 1.43 | -54.1 | 0.957 | -276.5 | inside |
+| ss_typ | -40 | 3.0 | 1.17 | -38.9 | 0.960 | -209.4 | inside |
+| ss_typ | -40 | 3.0 | 1.3 | -38.7 | 0.901 | -198.2 | inside |
+| ss_typ | -40 | 3.0 | 1.43 | -39.3 | 0.851 | -189.6 | inside |
+| ss_typ | -40 | 3.3 | 1.17 | -37.8 | 0.969 | -208.3 | inside |
+| ss_typ | -40 | 3.3 | 1.3 | -37.2 | 0.912 | -197.0 | inside |
+| ss_typ | -40 | 3.3 | 1.43 | -37.3 | 0.864 | -188.2 | inside |
+| ss_typ | -40 | 3.6 | 1.17 | -37.1 | 0.975 | -207.4 | inside |
+| ss_typ | -40 | 3.6 | 1.3 | -36.4 | 0.917 | -196.1 | inside |
+| ss_typ | -40 | 3.6 | 1.43 | -36.4 | 0.869 | -187.2 | inside |
+| ss_typ | 27 | 3.0 | 1.17 | -46.5 | 1.050 | -257.1 | inside |
+| ss_typ | 27 | 3.0 | 1.3 | -47.6 | 0.968 | -246.8 | inside |
+| ss_typ | 27 | 3.0 | 1.43 | -49.6 | 0.900 | -238.8 | inside |
+| ss_typ | 27 | 3.3 | 1.17 | -45.0 | 1.067 | -255.7 | inside |
+| ss_typ | 27 | 3.3 | 1.3 | -45.6 | 0.986 | -245.2 | inside |
+| ss_typ | 27 | 3.3 | 1.43 | -46.8 | 0.922 | -237.1 | inside |
+| ss_typ | 27 | 3.6 | 1.17 | -44.1 | 1.076 | -254.6 | inside |
+| ss_typ | 27 | 3.6 | 1.3 | -44.5 | 0.996 | -244.1 | inside |
+| ss_typ | 27 | 3.6 | 1.43 | -45.5 | 0.931 | -235.8 | inside |
+| ss_typ | 85 | 3.0 | 1.17 | -55.1 | 1.133 | -308.2 | inside |
+| ss_typ | 85 | 3.0 | 1.3 | -57.3 | 1.029 | -298.9 | inside |
+| ss_typ | 85 | 3.0 | 1.43 | -60.7 | 0.942 | -291.9 | inside |
+| ss_typ | 85 | 3.3 | 1.17 | -53.1 | 1.159 | -306.4 | inside |
+| ss_typ | 85 | 3.3 | 1.3 | -54.6 | 1.057 | -297.0 | inside |
+| ss_typ | 85 | 3.3 | 1.43 | -57.0 | 0.976 | -289.6 | inside |
+| ss_typ | 85 | 3.6 | 1.17 | -51.9 | 1.174 | -305.1 | inside |
+| ss_typ | 85 | 3.6 | 1.3 | -53.2 | 1.072 | -295.6 | inside |
+| ss_typ | 85 | 3.6 | 1.43 | -55.2 | 0.990 | -288.1 | inside |
+| ff_typ | -40 | 3.0 | 1.17 | -32.5 | 0.938 | -182.6 | inside |
+| ff_typ | -40 | 3.0 | 1.3 | -33.2 | 0.875 | -174.3 | inside |
+| ff_typ | -40 | 3.0 | 1.43 | -34.5 | 0.826 | -168.0 | inside |
+| ff_typ | -40 | 3.3 | 1.17 | -31.7 | 0.944 | -181.5 | inside |
+| ff_typ | -40 | 3.3 | 1.3 | -32.3 | 0.881 | -173.2 | inside |
+| ff_typ | -40 | 3.3 | 1.43 | -33.3 | 0.832 | -166.8 | inside |
+| ff_typ | -40 | 3.6 | 1.17 | -31.0 | 0.948 | -180.6 | inside |
+| ff_typ | -40 | 3.6 | 1.3 | -31.6 | 0.884 | -172.3 | inside |
+| ff_typ | -40 | 3.6 | 1.43 | -32.6 | 0.835 | -165.8 | inside |
+| ff_typ | 27 | 3.0 | 1.17 | -41.4 | 1.008 | -231.5 | inside |
+| ff_typ | 27 | 3.0 | 1.3 | -43.4 | 0.927 | -223.8 | inside |
+| ff_typ | 27 | 3.0 | 1.43 | -45.9 | 0.865 | -217.9 | inside |
+| ff_typ | 27 | 3.3 | 1.17 | -40.4 | 1.018 | -230.1 | inside |
+| ff_typ | 27 | 3.3 | 1.3 | -42.1 | 0.937 | -222.3 | inside |
+| ff_typ | 27 | 3.3 | 1.43 | -44.2 | 0.876 | -216.3 | inside |
+| ff_typ | 27 | 3.6 | 1.17 | -39.5 | 1.025 | -229.0 | inside |
+| ff_typ | 27 | 3.6 | 1.3 | -41.2 | 0.943 | -221.1 | inside |
+| ff_typ | 27 | 3.6 | 1.43 | -43.2 | 0.881 | -215.1 | inside |
+| ff_typ | 85 | 3.0 | 1.17 | -51.4 | 1.066 | -284.6 | inside |
+| ff_typ | 85 | 3.0 | 1.3 | -54.5 | 0.970 | -277.6 | inside |
+| ff_typ | 85 | 3.0 | 1.43 | -58.3 | 0.895 | -272.4 | inside |
+| ff_typ | 85 | 3.3 | 1.17 | -49.9 | 1.082 | -282.8 | inside |
+| ff_typ | 85 | 3.3 | 1.3 | -52.7 | 0.985 | -275.7 | inside |
+| ff_typ | 85 | 3.3 | 1.43 | -56.0 | 0.911 | -270.3 | inside |
+| ff_typ | 85 | 3.6 | 1.17 | -48.9 | 1.093 | -281.3 | inside |
+| ff_typ | 85 | 3.6 | 1.3 | -51.5 | 0.994 | -274.1 | inside |
+| ff_typ | 85 | 3.6 | 1.43 | -54.6 | 0.919 | -268.6 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.17 | -33.1 | 1.036 | -201.8 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.3 | -33.1 | 0.965 | -191.5 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.43 | -34.0 | 0.904 | -183.6 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.17 | -31.3 | 1.059 | -199.8 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.3 | -30.8 | 0.989 | -189.3 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.43 | -30.9 | 0.931 | -181.1 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.17 | -50.0 | 1.200 | -299.1 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.3 | -52.3 | 1.082 | -290.9 | inside |
+| ss_bcs_hot_3v0 |  |  | 1.43 | -55.9 | 0.983 | -284.7 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.17 | -46.6 | 1.257 | -295.8 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.3 | -47.8 | 1.141 | -287.2 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.43 | -49.6 | 1.049 | -280.3 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.17 | -37.3 | 0.898 | -188.2 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.3 | -38.1 | 0.843 | -179.7 | inside |
+| ff_wcs_cold_3v0 |  |  | 1.43 | -39.5 | 0.801 | -173.2 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.17 | -35.8 | 0.907 | -186.2 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.3 | -36.4 | 0.851 | -177.6 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.43 | -37.5 | 0.808 | -171.0 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.17 | -55.8 | 1.049 | -291.2 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.3 | -59.3 | 0.955 | -284.0 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.43 | -63.4 | 0.882 | -278.6 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.17 | -53.3 | 1.072 | -288.1 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.3 | -56.4 | 0.976 | -280.7 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.43 | -59.9 | 0.903 | -275.0 | inside |
 
 ## Mismatch at the worst point of the range
 
 `make mismatch_worst` runs the 20 fixed-seed samples of the zin bench at ff_wcs_hot_3v0 with the
-pad and REF at 1.43 V, the point of the range with the largest magnitude of L. L at 100 MHz spans
--67.62 to -60.24 nH, mean -64.27 nH, sigma 2.19 nH (3.40% of the mean), inside the -75 to -25 nH
-limit. The same run gives L(300)/L(50) from 0.848 to 0.885 and Re(Zin) from -282.2 to -266.2 ohm
-over the samples. Its own rows at that point read -85.9 nH with REF 20 mV above the pad, which
-stands in signoff/pending.
+pad and REF at 1.43 V, the point of the range with the largest magnitude of L, on the four
+extracted leaves. L at 100 MHz spans -68.05 to -59.53 nH, mean -64.43 nH, sigma 2.02 nH (3.13% of
+the mean), inside the -75 to -25 nH limit. The same run gives L(300)/L(50) from 0.857 to 0.889
+and Re(Zin) from -284.6 to -268.3 ohm over the samples. Its own rows at that point read -84.4 nH
+with REF 20 mV above the pad, which stands in signoff/pending.
 
 ## The bound on signoff's own extraction
 
 `make bound` runs the zin bench with its mismatch samples at the three corners on signoff's own
-extraction of the core, whose devices carry pre_layout=0 (`sweeps/bound.toml`). It misses the
-l_100m row at every corner, and the row l_100m_bound in signoff/pending holds it. The design notes
-give the cause and three attempts.
+extractions of the four drawn leaves, whose devices carry pre_layout=0 (`sweeps/bound.toml`). It
+misses the l_100m row at every corner, and the row l_100m_bound in signoff/pending holds it. The
+design notes give the cause and three attempts. The sign-off L is the zin bench on the sign-off
+netlists of the same leaves (CI run).
 
 | corner | L (nH) | L(300)/L(50) | L(20)/L(100) | Re(Zin) (ohm) | L, 20 mismatch samples (nH) | sign-off L (nH) |
 |---|---|---|---|---|---|---|
-| tt | -16.4 | 1.313 | 1.207 | -234.5 | -19.1 to -14.5 | -43.9 |
-| ss_cold | -21.4 | 0.985 | 1.526 | -206.7 | -24.2 to -19.1 | -45.1 |
-| ff_hot | -14.8 | 1.876 | 0.551 | -269.7 | -17.8 to -12.8 | -47.5 |
+| tt | -15.8 | 1.349 | 1.206 | -234.5 | -18.5 to -13.5 | -43.1 |
+| ss_cold | -20.7 | 0.998 | 1.539 | -206.8 | -23.5 to -18.8 | -44.3 |
+| ff_hot | -14.1 | 1.972 | 0.506 | -269.6 | -17.0 to -11.5 | -46.7 |
 
 Setting pre_layout=0 on one group of devices at a time (scratch decks on the extraction, tt)
 moves L by +14.0 nH through M2, +11.0 nH through the pair, +4.0 nH through M2C, +1.9 nH through
@@ -268,22 +269,23 @@ apart, and from the neighbouring cascode units. t, s1, s1r and n1r help L by +4.
 
 The top's nets were given a budget before the top was drawn, from the weights bench at ss_cold
 with the pad at 1.17 V and the core extracted (`signoff sim signoff/odenic.toml weights --corner
-ss_cold --at vpad=1.17`). The extracted figure is the top's own wiring: the capacitance of each
-net in the extraction of the whole circuit (build/extracted/odenic.spice, `make extracted`) less
-that of the same net in the four leaves' own extractions. VBT, VBN, EN_H and ENB_H are ac grounds
-and carry no weight.
+ss_cold --at vpad=1.17`). `make budget` prints the top's own wiring beside it: the capacitance of
+each net in the extraction of the whole circuit (build/extracted/odenic.spice) less that of the
+same net in the four leaves' own extractions, with X to REFF counted apart from both nets. VBT,
+VBN, EN_H and ENB_H are ac grounds and carry no weight. PAD reads slightly below nil because the
+top's neighbours shield a little of the input network's own fringe.
 
 | net | weight (nH/pF) | budget (fF) | budget (nH) | extracted (fF) | extracted (nH) |
 |---|---|---|---|---|---|
-| PAD | -46.0 | 10.0 | -0.46 | 0.0 | 0.00 |
-| X | -50.8 | 5.0 | -0.25 | 1.5 | -0.08 |
+| PAD | -46.0 | 10.0 | -0.46 | -0.1 | +0.00 |
+| X | -50.8 | 5.0 | -0.25 | 1.4 | -0.07 |
 | X to REFF | -51.5 | 0.5 | -0.03 | 0.1 | -0.01 |
-| REFF | 2.6 | 30.0 | 0.08 | 15.3 | 0.04 |
-| VBP | 2.0 | 30.0 | 0.06 | 7.9 | 0.02 |
-| VBT | none | | | 7.3 | |
-| VBN | none | | | 1.9 | |
-| EN_H | none | | | 4.0 | |
-| ENB_H | none | | | 4.8 | |
+| REFF | 2.6 | 30.0 | +0.08 | 15.2 | +0.04 |
+| VBP | 2.0 | 30.0 | +0.06 | 7.9 | +0.02 |
+| VBT | none |  |  | 7.3 |  |
+| VBN | none |  |  | 1.9 |  |
+| EN_H | none |  |  | 4.0 |  |
+| ENB_H | none |  |  | 4.8 |  |
 
 Every net is within its budget. At tt the zin bench gives L = -43.12 nH on the whole extraction
 (`signoff sim signoff/odenic_top.toml zin --corner tt`) against -43.10 nH with the four leaves
@@ -323,7 +325,7 @@ positive, because capacitance there lowers the degeneration at RF.
 
 ## Drive condition
 
-`make drive` runs the step bench through `signoff sim signoff/odenic.toml step --corner
+`make drive` runs the step bench, on the four extracted leaves, through `signoff sim signoff/odenic.toml step --corner
 tt,ss_cold,ff_hot --at rsource=50,60,70,80,90,100,125,150,200,300,500,1000,2000 --samples 0`.
 The parameter rsource is the port's source resistance, 50 ohm by default. Beside settle_ns and
 osc_pp_mv the bench prints pad_dc_v and i_supply_ma, the mean pad level and the mean supply
@@ -335,45 +337,45 @@ stable.
 
 | corner | source (ohm) | settle_ns | osc_pp_mv | pad_dc_v | pad change | i_supply_ma | supply change | stable |
 |---|---|---|---|---|---|---|---|---|
-| tt | 50 | 1.956 | 3.19e-09 | 1.2868 | +0.00% | 3.704 | +0.00% | yes |
-| tt | 60 | 1.998 | 7.82e-09 | 1.2791 | -0.60% | 3.670 | -0.94% | yes |
-| tt | 70 | 3.375 | 4.53e-09 | 1.2710 | -1.23% | 3.634 | -1.91% | yes |
-| tt | 80 | 3.466 | 6.34e-09 | 1.2625 | -1.89% | 3.597 | -2.91% | no: supply -2.91% |
-| tt | 90 | 3.228 | 5.56e-09 | 1.2537 | -2.57% | 3.559 | -3.93% | no: pad -2.57%, supply -3.93% |
-| tt | 100 | 4.003 | 2.14e-08 | 1.2445 | -3.29% | 3.520 | -4.98% | no: pad -3.29%, supply -4.98% |
-| tt | 125 | 3.39 | 8.85e-09 | 1.2201 | -5.18% | 3.423 | -7.60% | no: pad -5.18%, supply -7.60% |
-| tt | 150 | 2.482 | 1.35e-08 | 1.1944 | -7.18% | 3.330 | -10.10% | no: pad -7.18%, supply -10.10% |
-| tt | 200 | 1.569 | 1.59e-08 | 1.1442 | -11.08% | 3.182 | -14.11% | no: pad -11.08%, supply -14.11% |
-| tt | 300 | 2.083 | 5e-08 | 1.0651 | -17.23% | 3.049 | -17.71% | no: pad -17.23%, supply -17.71% |
-| tt | 500 | 3.22 | 3.24e-09 | 0.9707 | -24.57% | 3.010 | -18.74% | no: pad -24.57%, supply -18.74% |
-| tt | 1000 | 1.804 | 3.69e-08 | 0.8526 | -33.75% | 3.007 | -18.83% | no: pad -33.75%, supply -18.83% |
-| tt | 2000 | 1.344 | 6.53e-06 | 0.7585 | -41.06% | 3.007 | -18.83% | no: pad -41.06%, supply -18.83% |
-| ss_cold | 50 | 1.995 | 5.31e-09 | 1.2797 | +0.00% | 3.413 | +0.00% | yes |
-| ss_cold | 60 | 3.346 | 7.92e-10 | 1.2698 | -0.77% | 3.361 | -1.52% | yes |
-| ss_cold | 70 | 3.447 | 1.88e-08 | 1.2593 | -1.59% | 3.307 | -3.09% | no: supply -3.09% |
-| ss_cold | 80 | 4.15 | 6.39e-09 | 1.2482 | -2.46% | 3.252 | -4.70% | no: pad -2.46%, supply -4.70% |
-| ss_cold | 90 | 4.05 | 1.9e-08 | 1.2366 | -3.37% | 3.197 | -6.31% | no: pad -3.37%, supply -6.31% |
-| ss_cold | 100 | 4.158 | 1.27e-08 | 1.2245 | -4.31% | 3.143 | -7.91% | no: pad -4.31%, supply -7.91% |
-| ss_cold | 125 | 2.03 | 1.29e-08 | 1.1933 | -6.75% | 3.017 | -11.60% | no: pad -6.75%, supply -11.60% |
-| ss_cold | 150 | 1.753 | 7.36e-09 | 1.1627 | -9.14% | 2.917 | -14.54% | no: pad -9.14%, supply -14.54% |
-| ss_cold | 200 | 2.245 | 1.64e-08 | 1.1096 | -13.29% | 2.803 | -17.86% | no: pad -13.29%, supply -17.86% |
-| ss_cold | 300 | 3.161 | 1.61e-08 | 1.0346 | -19.15% | 2.753 | -19.34% | no: pad -19.15%, supply -19.34% |
-| ss_cold | 500 | 1.716 | 2.37e-08 | 0.9379 | -26.71% | 2.748 | -19.49% | no: pad -26.71%, supply -19.49% |
-| ss_cold | 1000 | 1.761 | 5.88e-06 | 0.8098 | -36.72% | 2.747 | -19.49% | no: pad -36.72%, supply -19.49% |
-| ss_cold | 2000 | 1.341 | 2.1e-08 | 0.7072 | -44.74% | 2.748 | -19.49% | no: pad -44.74%, supply -19.49% |
-| ff_hot | 50 | 1.925 | 9.87e-10 | 1.2938 | +0.00% | 4.016 | +0.00% | yes |
-| ff_hot | 60 | 1.958 | 2.86e-09 | 1.2879 | -0.46% | 3.994 | -0.56% | yes |
-| ff_hot | 70 | 1.992 | 5.85e-09 | 1.2819 | -0.92% | 3.971 | -1.13% | yes |
-| ff_hot | 80 | 2.029 | 3.8e-09 | 1.2756 | -1.41% | 3.947 | -1.72% | yes |
-| ff_hot | 90 | 2.068 | 3.06e-09 | 1.2692 | -1.90% | 3.923 | -2.33% | no: supply -2.33% |
-| ff_hot | 100 | 3.053 | 1.56e-08 | 1.2625 | -2.42% | 3.898 | -2.94% | no: pad -2.42%, supply -2.94% |
-| ff_hot | 125 | 3.204 | 7.67e-09 | 1.2449 | -3.78% | 3.834 | -4.54% | no: pad -3.78%, supply -4.54% |
-| ff_hot | 150 | 3.361 | 7.23e-09 | 1.2261 | -5.23% | 3.768 | -6.17% | no: pad -5.23%, supply -6.17% |
-| ff_hot | 200 | 2.575 | 2.53e-08 | 1.1862 | -8.32% | 3.640 | -9.36% | no: pad -8.32%, supply -9.36% |
-| ff_hot | 300 | 1.63 | 2.32e-08 | 1.1104 | -14.18% | 3.451 | -14.07% | no: pad -14.18%, supply -14.07% |
-| ff_hot | 500 | 2.225 | 1.42e-09 | 1.0111 | -21.85% | 3.329 | -17.10% | no: pad -21.85%, supply -17.10% |
-| ff_hot | 1000 | 2.285 | 1.78e-08 | 0.8993 | -30.49% | 3.303 | -17.75% | no: pad -30.49%, supply -17.75% |
-| ff_hot | 2000 | 2.062 | 9.04e-08 | 0.8139 | -37.09% | 3.301 | -17.80% | no: pad -37.09%, supply -17.80% |
+| tt | 50 | 1.963 | 3.04e-09 | 1.2868 | +0.00% | 3.704 | +0.00% | yes |
+| tt | 60 | 2.005 | 5.93e-09 | 1.2791 | -0.60% | 3.669 | -0.94% | yes |
+| tt | 70 | 2.051 | 6.01e-09 | 1.2710 | -1.23% | 3.633 | -1.91% | yes |
+| tt | 80 | 3.488 | 5.73e-09 | 1.2625 | -1.89% | 3.596 | -2.91% | no: supply -2.91% |
+| tt | 90 | 3.275 | 3.96e-09 | 1.2536 | -2.58% | 3.558 | -3.94% | no: pad -2.58%, supply -3.94% |
+| tt | 100 | 3.211 | 1.41e-08 | 1.2444 | -3.29% | 3.519 | -4.98% | no: pad -3.29%, supply -4.98% |
+| tt | 125 | 3.408 | 2.06e-08 | 1.2200 | -5.19% | 3.422 | -7.60% | no: pad -5.19%, supply -7.60% |
+| tt | 150 | 2.486 | 7.39e-09 | 1.1944 | -7.18% | 3.330 | -10.10% | no: pad -7.18%, supply -10.10% |
+| tt | 200 | 1.567 | 3.21e-08 | 1.1441 | -11.09% | 3.181 | -14.11% | no: pad -11.09%, supply -14.11% |
+| tt | 300 | 2.076 | 2.09e-08 | 1.0651 | -17.23% | 3.048 | -17.70% | no: pad -17.23%, supply -17.70% |
+| tt | 500 | 3000 | 6.95e-08 | 0.9706 | -24.57% | 3.010 | -18.74% | no: settles in 3000 ns, pad -24.57%, supply -18.74% |
+| tt | 1000 | 1.799 | 4.7e-08 | 0.8525 | -33.75% | 3.006 | -18.82% | no: pad -33.75%, supply -18.82% |
+| tt | 2000 | 1.358 | 6.69e-06 | 0.7584 | -41.06% | 3.006 | -18.83% | no: pad -41.06%, supply -18.83% |
+| ss_cold | 50 | 2.001 | 4.69e-09 | 1.2796 | +0.00% | 3.412 | +0.00% | yes |
+| ss_cold | 60 | 3.37 | 8.37e-09 | 1.2698 | -0.77% | 3.360 | -1.52% | yes |
+| ss_cold | 70 | 3.462 | 1.49e-08 | 1.2593 | -1.59% | 3.306 | -3.09% | no: supply -3.09% |
+| ss_cold | 80 | 3.364 | 1.16e-08 | 1.2482 | -2.45% | 3.251 | -4.70% | no: pad -2.45%, supply -4.70% |
+| ss_cold | 90 | 4.077 | 1.97e-08 | 1.2365 | -3.37% | 3.196 | -6.31% | no: pad -3.37%, supply -6.31% |
+| ss_cold | 100 | 4.191 | 1.34e-08 | 1.2244 | -4.31% | 3.142 | -7.91% | no: pad -4.31%, supply -7.91% |
+| ss_cold | 125 | 2.033 | 1.41e-08 | 1.1932 | -6.75% | 3.016 | -11.60% | no: pad -6.75%, supply -11.60% |
+| ss_cold | 150 | 1.75 | 1.3e-08 | 1.1626 | -9.14% | 2.916 | -14.54% | no: pad -9.14%, supply -14.54% |
+| ss_cold | 200 | 2.24 | 9.12e-09 | 1.1096 | -13.29% | 2.803 | -17.85% | no: pad -13.29%, supply -17.85% |
+| ss_cold | 300 | 3.156 | 2.1e-08 | 1.0346 | -19.15% | 2.752 | -19.33% | no: pad -19.15%, supply -19.33% |
+| ss_cold | 500 | 1.712 | 5.21e-08 | 0.9378 | -26.71% | 2.747 | -19.48% | no: pad -26.71%, supply -19.48% |
+| ss_cold | 1000 | 1.775 | 7.63e-06 | 0.8098 | -36.72% | 2.747 | -19.48% | no: pad -36.72%, supply -19.48% |
+| ss_cold | 2000 | 1.34 | 3.87e-08 | 0.7071 | -44.74% | 2.747 | -19.48% | no: pad -44.74%, supply -19.48% |
+| ff_hot | 50 | 1.932 | 3.86e-09 | 1.2937 | +0.00% | 4.016 | +0.00% | yes |
+| ff_hot | 60 | 1.965 | 5.39e-09 | 1.2879 | -0.45% | 3.993 | -0.56% | yes |
+| ff_hot | 70 | 2 | 2.67e-09 | 1.2819 | -0.91% | 3.970 | -1.13% | yes |
+| ff_hot | 80 | 2.037 | 2.71e-09 | 1.2756 | -1.40% | 3.946 | -1.72% | yes |
+| ff_hot | 90 | 2.075 | 6.01e-09 | 1.2691 | -1.90% | 3.922 | -2.33% | no: supply -2.33% |
+| ff_hot | 100 | 3.076 | 3.39e-09 | 1.2624 | -2.42% | 3.897 | -2.95% | no: pad -2.42%, supply -2.95% |
+| ff_hot | 125 | 3.225 | 7.72e-09 | 1.2448 | -3.78% | 3.833 | -4.54% | no: pad -3.78%, supply -4.54% |
+| ff_hot | 150 | 3.383 | 1.87e-08 | 1.2260 | -5.23% | 3.767 | -6.18% | no: pad -5.23%, supply -6.18% |
+| ff_hot | 200 | 2.58 | 1.1e-08 | 1.1861 | -8.32% | 3.639 | -9.37% | no: pad -8.32%, supply -9.37% |
+| ff_hot | 300 | 1.63 | 3.06e-08 | 1.1103 | -14.18% | 3.451 | -14.07% | no: pad -14.18%, supply -14.07% |
+| ff_hot | 500 | 2.22 | 4.53e-08 | 1.0111 | -21.84% | 3.329 | -17.10% | no: pad -21.84%, supply -17.10% |
+| ff_hot | 1000 | 2.28 | 6.3e-09 | 0.8992 | -30.49% | 3.303 | -17.75% | no: pad -30.49%, supply -17.75% |
+| ff_hot | 2000 | 1.803 | 2.12e-08 | 0.8139 | -37.09% | 3.301 | -17.80% | no: pad -37.09%, supply -17.80% |
 
 | corner | stable up to (ohm) | first failing (ohm) | reason |
 |---|---|---|---|
@@ -382,8 +384,9 @@ stable.
 | ff_hot | 80 | 90 | supply -2.33% |
 | all | 60 | 70 | ss_cold: supply -3.09% |
 
-Every point of the sweep settles within 11 ns, so the step's own figures would pass the whole
-sweep. The supply current fails first, and the pad's level follows. The input keeps its negative
+Every point of the sweep but one settles within 4.2 ns. At tt with 500 ohm the pad is still more
+than half the band from its operating point 3 us after the step, so the bench prints the whole
+run. Settling alone therefore shows no boundary below 500 ohm. The supply current fails first, and the pad's level follows. The input keeps its negative
 conductance at dc, so a larger source lets the pad run away from the port's level. The pad keeps
 its operating point up to 60 ohm at every locked corner.
 
@@ -412,7 +415,7 @@ The kit's rppd makes thermal noise in .noise: a lone 1 kohm rppd in a scratch de
 
 The sf and fs corners and the crossings of rppd and cmim at opposite corners were not run in
 `make range`; scratch decks at three such points are in the design notes and signoff/pending. The
-headroom bench was not run at 3.3 V and runs on the schematic. `make range` was not run again on the
-four drawn leaves, and no wire resistance is extracted. The bound was run on the zin bench alone, at the locked corners. No
-electromigration check was run. The drive sweep ran at the locked corners only, without mismatch
+headroom bench was not run at 3.3 V and runs on the schematic. No wire resistance is extracted.
+The bound was run on the zin bench alone, at the locked corners. No electromigration check was
+run. The drive sweep ran at the locked corners only, without mismatch
 samples, and with a resistive source only.
