@@ -40,7 +40,7 @@ def draw(found, vpads, vdds, output):
     axes[len(axes) // 2].set_xlabel("pad and REF dc level (V)")
     axes[0].text(levels[0], LIMITS_NH[1] + 1, "limit", fontsize=8, color="0.3")
     axes[-1].legend(fontsize=8, loc="lower right")
-    figure.suptitle("zin bench, core extracted, other cells schematic", fontsize=10)
+    figure.suptitle("zin bench, four leaves extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

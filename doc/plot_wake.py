@@ -60,7 +60,7 @@ def main(run_folder, output):
     supply_axis.set_xlabel("time after EN rises (ns)")
     supply_axis.set_xlim(*WINDOW_NS)
     pad_axis.legend(fontsize=8)
-    pad_axis.set_title("wake bench, core extracted, other cells schematic", fontsize=10)
+    pad_axis.set_title("wake bench, four leaves extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     return 0

@@ -46,7 +46,7 @@ def main(run_folder, output, model_folder=None):
     resistance_axis.set_xticks([20, 50, 100, 200, 300])
     resistance_axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     resistance_axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    title = "zin bench, core extracted, other cells schematic"
+    title = "zin bench, four leaves extracted"
     inductance_axis.set_title(title + (";\ndashed: model bench, same run" if model_folder else ""), fontsize=10)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output, dpi=90)

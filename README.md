@@ -109,8 +109,8 @@ and the settings it runs at, the one with the least margin to its limit.
 | L(20 MHz)/L(100 MHz) | 0.7 to 1.3 | 1.238 | ss_cold | met, core and bias and inbias and pd extracted |
 | L with REF 20 mV off the pad | -75 to -25 nH | -28.9 | tt, REF -20 mV | met, core and bias and inbias and pd extracted |
 | Re with REF 20 mV off the pad | -450 to -150 ohm | -192.6 | ss_cold, REF -20 mV | met, core and bias and inbias and pd extracted |
-| kick current over the reference current, bias running | at most 1% | no value | | pending, core and bias and inbias and pd extracted |
-| kick current over the reference current at 3.6 V and -40 C | at most 1% | no value | | pending, core and bias and inbias and pd extracted |
+| kick current over the reference current, bias running | at most 1% | 8.7e-06 | ff_hot | met, core and bias and inbias and pd extracted |
+| kick current over the reference current at 3.6 V and -40 C | at most 1% | 1.1e-10 | tt, temperature -40 C, VDD 3.6 V | met, core and bias and inbias and pd extracted |
 | L near the range's largest, wcs passives at 85 C, 3.0 V, pad 1.43 V | -75 to -25 nH | -65.9 | ss_cold, temperature 85 C, VDD 3.0 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | Re near the range's smallest, ff MOS at -40 C, 3.6 V, pad 1.43 V | -450 to -150 ohm | -160.7 | ff_hot, temperature -40 C, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
 <!-- End of the block written by doc/results_table.py. -->
@@ -123,7 +123,7 @@ fails. The drawn core's own configuration, `signoff run signoff/odenic_core.toml
 kit's DRC deck, LVS and L on the core alone, and its layout fault mirror_pattern, one MD unit
 drawn as M2, is caught by LVS.
 
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model bench of the same run dashed](doc/zin.png)
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, four leaves extracted, with the model bench of the same run dashed](doc/zin.png)
 
 Over the whole operating range the design keeps every figure inside its window. `make range`
 runs the zin bench (four leaves extracted) at 81 points with typical passives and at 24 points of
@@ -136,18 +136,18 @@ are in doc/results.md, and the points that lie outside the locked corners' reach
 corners crossed, REF offset at the range's ends and the pre_layout=0 bound, stand in
 `signoff/pending`.
 
-`make levels` runs the zin bench (core extracted) at each locked corner with the pad and REF at seven levels from
-1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays between -54.3 and
--41.9 nH and Re(Zin) between -276.8 and -193.1 ohm over those 63 points.
+`make levels` runs the zin bench (four leaves extracted) at each locked corner with the pad and
+REF at seven levels from 1.17 to 1.43 V and the supply at 3.0, 3.3 and 3.6 V. L at 100 MHz stays
+between -53.4 and -41.1 nH and Re(Zin) between -276.8 and -193.3 ohm over those 63 points.
 
-![L at 100 MHz against the pad's dc level at three supplies, zin bench, core extracted, make levels](doc/levels.png)
+![L at 100 MHz against the pad's dc level at three supplies, zin bench, four leaves extracted, make levels](doc/levels.png)
 
 At wake-up the pad moves from 1.18 V, the level that the port and the reference load set in
 power-down, to its active level of 1.26 to 1.27 V with the rail at 1.3 V, a step of 68 to 93 mV
 over the rail's tolerance (operating points with EN low and high at the three corners, core
 extracted), and the supply current rises from nanoamperes to its active value.
 
-![The pad and the supply current at wake-up, wake bench, three corners, core extracted](doc/wake.png)
+![The pad and the supply current at wake-up, wake bench, three corners, four leaves extracted](doc/wake.png)
 
 ## Design
 
@@ -269,7 +269,7 @@ bias tee's drop, and a 20 mV difference is covered by own rows at the locked cor
 The negative resistance sits across the pad's own capacitance, so the pad is stable only while
 the impedance that drives it stays below |Re Zin| at every frequency, dc included. The reference
 environment (50 ohm in parallel with the 504-ohm load, 45 ohm) meets this, and the step bench
-shows the pad settling in about 2 to 3 ns there (three corners and the rail's ends, core extracted). The 504-ohm load alone does not. `make drive`
+shows the pad settling in about 2 to 3 ns there (three corners and the rail's ends, four leaves extracted). The 504-ohm load alone does not. `make drive`
 sweeps the port's source resistance from 50 ohm to 2 kohm on the step bench at the three locked
 corners, and the datasheet gives the largest source at which the pad keeps its operating point.
 

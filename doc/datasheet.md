@@ -20,11 +20,11 @@ plus the terms that the transistors add, which the model below lists. A cmim at 
 node gives the pair a lead that cancels most of them. A cascoded constant-gm beta multiplier with
 an rppd resistor sets every current, so the currents do not follow VDD.
 
-Every figure in this datasheet names its run. "Core extracted" means the core comes from its
-Magic extraction (capacitance only, with the kit's default gate model) and the bias, input and
-power-down cells from their xschem schematics with estimated wire loads. Those runs were made
-before the other cells were drawn. The README's results give every row with all four leaves
-extracted.
+Every figure in this datasheet names its run. "Four leaves extracted" means that the core, the
+bias, the input network and the power-down cell all come from their Magic extractions
+(capacitance only, with the kit's default gate model). "Core extracted" means the core alone,
+with the other cells from their xschem schematics with estimated wire loads, in runs made before
+the other cells were drawn. The README's results give every row with all four leaves extracted.
 
 ## Block diagram
 
@@ -83,9 +83,9 @@ ends of the range L reaches -84.4 nH and -19.6 nH. On signoff's own extraction, 
 about 30% of each gate's charge, L reads -14.1 to -20.7 nH at the locked corners. The cell's L
 rests on device capacitance for about 70% of C at L, so it follows the gate model.
 
-![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, core extracted, with the model dashed](zin.png)
+![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, four leaves extracted, with the model dashed](zin.png)
 
-![L at 100 MHz against the pad's dc level at three supplies, make levels, zin bench, core extracted](levels.png)
+![L at 100 MHz against the pad's dc level at three supplies, make levels, zin bench, four leaves extracted](levels.png)
 
 ## Dc interface of the pad and sequencing
 
@@ -139,7 +139,7 @@ locked corners, four leaves extracted, and their rows at the rail's ends in the 
 From a supply ramp with EN high the bias starts as VDD crosses 3.0 V on ramps of 1 us and 100 us
 (por rows), because the currents no longer follow VDD.
 
-![The pad and the supply current at wake-up, wake bench, three corners, core extracted](wake.png)
+![The pad and the supply current at wake-up, wake bench, three corners, four leaves extracted](wake.png)
 
 ## Noise
 
