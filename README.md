@@ -349,7 +349,7 @@ listed with their reasons in `signoff/pending`, which CI prints.
 | layout/odenic_*.py | the layout script of each leaf |
 | layout/odenic.py | the top's layout script, which places the leaves' GDS and draws the wires between them |
 | layout/rules.py | LU.b and the wide-line spacing rules, measured on a GDS |
-| benches/*.sp | the testbenches, with the reference environment in benches/environment.sp |
+| benches/*.sp | the testbenches, with the reference environment in benches/environment.sp. A deck of one leaf includes the other leaves' extractions and the body of the whole circuit's bench (impedance.sp, enable_cycle.sp). |
 | odenic/environment.py | the reference environment for the Python benches, read from benches/environment.sp |
 | odenic/zin.py | S11 to Zin, with the reference load removed |
 | odenic/model.py | the impedance model and its noise, with a command line |
