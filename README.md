@@ -293,26 +293,26 @@ running and the pad held at its dc level. X, L, the return node, t, REFF, VBT an
 driven in turn with their neighbours held. It prints each parameter, each term of L at 100 MHz
 and at 20 MHz, the model's L and the whole circuit's L. The terms are added in the order below,
 so that each is the change of L when its parameters join those above it, and they sum to the
-model's L. The table comes from the model bench at the three locked corners with the core
+model's L. The table comes from the model bench at the three locked corners with the four leaves
 extracted, in the CI run of the results table above.
 
 | term | first-order equation | parameters | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| inverter | -K C | C at L, all cmim at L included | -36.9 | -35.8 | -38.5 |
-| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -53.2 | -45.8 | -63.0 |
+| inverter | -K C | C at L, all cmim at L included | -36.9 | -35.7 | -38.4 |
+| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -53.4 | -45.9 | -63.3 |
 | bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | C_f from X to L | -0.1 | -0.1 | -0.1 |
-| node_x | -R_X^2 C_X | C_X | -21.1 | -16.8 | -27.8 |
-| loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -41.1 | -36.0 | -48.0 |
-| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +110.2 | +89.8 | +133.9 |
-| reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -1.1 | -0.2 | -3.0 |
-| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | -0.6 | -0.6 | -0.2 |
-| cascode_gate | lengthens the loop's lag below VBP's corner | VBP's time constant | -0.5 | -0.3 | -1.1 |
-| pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.7 | -1.4 | -2.0 |
-| L at 100 MHz, model and whole circuit (nH) | | | -46.1, -43.9 | -47.1, -45.0 | -49.9, -47.5 |
-| error at 100 MHz, the model row (15% at most) | | | 4.9% | 4.5% | 4.9% |
-| L at 20 MHz, model and whole circuit (nH) | | | -48.4, -45.5 | -58.5, -55.7 | -41.3, -38.1 |
-| error at 20 MHz | | | 6.4% | 5.0% | 8.2% |
-| cmim share of C at L | | | 28.4% | 29.1% | 25.0% |
+| node_x | -R_X^2 C_X | C_X | -21.0 | -16.7 | -27.8 |
+| loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -41.1 | -36.0 | -48.1 |
+| tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +110.4 | +90.0 | +134.2 |
+| reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -0.8 | +0.0 | -2.7 |
+| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | -0.6 | -0.7 | -0.3 |
+| cascode_gate | lengthens the loop's lag below VBP's corner | VBP's time constant | -0.4 | -0.3 | -0.9 |
+| pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.6 | -1.3 | -2.1 |
+| L at 100 MHz, model and whole circuit (nH) | | | -45.6, -43.1 | -46.6, -44.3 | -49.5, -46.7 |
+| error at 100 MHz, the model row (15% at most) | | | 5.8% | 5.2% | 6.0% |
+| L at 20 MHz, model and whole circuit (nH) | | | -47.4, -44.4 | -57.6, -54.8 | -39.8, -36.5 |
+| error at 20 MHz | | | 6.8% | 5.1% | 9.1% |
+| cmim share of C at L | | | 28.7% | 29.4% | 25.2% |
 
 The terms are in nH. The tail's lead takes 90 to 134 nH off at 100 MHz, and the return node,
 whose impedance is close to RL, adds more than K C. C at L holds 213 fF of cmim at tt (C1 to C4
