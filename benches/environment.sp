@@ -12,7 +12,8 @@
 .param start_vp_below_vdd = 1.1
 
 * A deck that sets tramp ramps VDD and REF from zero, and one that sets en_rise takes EN low
-* from en_fall to en_rise. Set them after including this file, because the last .param wins.
+* from en_fall to en_rise, or starts with EN low and takes it high at en_rise where en_fall
+* is zero. Set them after including this file, because the last .param wins.
 .param tramp = 0
 .param en_fall = 0
 .param en_rise = 0
@@ -44,8 +45,10 @@ vvdd vdd 0 {vdd}
 .endif
 
 * enable
-.if (en_rise > 0)
+.if (en_fall > 0)
 ven en_drive 0 dc {ven} pwl(0 {ven} {en_fall} {ven} {en_fall + en_edge} 0 {en_rise} 0 {en_rise + en_edge} {ven})
+.elseif (en_rise > 0)
+ven en_drive 0 dc {ven} pwl(0 0 {en_rise} 0 {en_rise + en_edge} {ven})
 .else
 ven en_drive 0 {ven}
 .endif
