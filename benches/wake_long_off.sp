@@ -7,6 +7,7 @@ odenic wake_long_off: wake-up from EN after a long power-down, from the power-do
 
 * At -40 C the off devices leak less than the 1 pA that the default gmin draws at 1 V, so gmin
 * is lowered to let the devices, and not the simulator, set the level of a node that only
-* leakage holds.
-.options gmin=1e-15
+* leakage holds. The power-down operating point then needs more Newton iterations than the
+* default 100.
+.options gmin=1e-15 itl1=5000
 .end
