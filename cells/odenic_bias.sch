@@ -698,3 +698,148 @@ C {opin.sym} -400 200 0 0 {name=p5 lab=VBN}
 C {opin.sym} -400 240 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l141 sig_type=std_logic lab=m4_drain}
+C {lab_pin.sym} 500 300 0 1 {name=l142 sig_type=std_logic lab=m3_drain}
+C {lab_pin.sym} 1700 300 0 1 {name=l143 sig_type=std_logic lab=m5_drain}
+C {lab_pin.sym} 1940 300 0 1 {name=l144 sig_type=std_logic lab=mvpo_drain}
+C {lab_pin.sym} 4820 300 0 1 {name=l145 sig_type=std_logic lab=mvu_drain}
+C {lab_pin.sym} 5300 300 0 1 {name=l146 sig_type=std_logic lab=mvpm_drain}
+C {lab_pin.sym} 5780 300 0 1 {name=l147 sig_type=std_logic lab=mvpr_drain}
+C {lab_pin.sym} 20 600 0 1 {name=l148 sig_type=std_logic lab=m1_drain}
+C {lab_pin.sym} 500 600 0 1 {name=l149 sig_type=std_logic lab=m2_drain}
+C {lab_pin.sym} 1940 600 0 1 {name=l150 sig_type=std_logic lab=mbt_source}
+C {lab_pin.sym} 4820 600 0 1 {name=l151 sig_type=std_logic lab=mvd1_drain}
+T {the node between each device that power-down turns off and its cascode or switch is held too,
+so the bias wakes from the same state after any off time} -20 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1550 0 0 {name=MPD3
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 1 {name=l152 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 50 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 1550 0 0 {name=l153 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 20 1520 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1580 0 1 {name=l155 sig_type=std_logic lab=m4_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1550 0 0 {name=MPD4
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 500 1550 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 530 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 1550 0 0 {name=l157 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 500 1520 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1580 0 1 {name=l159 sig_type=std_logic lab=m3_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1550 0 0 {name=MPD5
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 980 1550 0 1 {name=l160 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 1010 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 1550 0 0 {name=l161 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 980 1520 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1580 0 1 {name=l163 sig_type=std_logic lab=m5_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1550 0 0 {name=MPD6
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1460 1550 0 1 {name=l164 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 1490 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1550 0 0 {name=l165 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 1460 1520 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 1580 0 1 {name=l167 sig_type=std_logic lab=mvpo_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1550 0 0 {name=MPD7
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1940 1550 0 1 {name=l168 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 1970 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1900 1550 0 0 {name=l169 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 1940 1520 0 1 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1940 1580 0 1 {name=l171 sig_type=std_logic lab=mvu_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1550 0 0 {name=MPD8
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 1550 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 2450 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1550 0 0 {name=l173 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 2420 1520 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1580 0 1 {name=l175 sig_type=std_logic lab=mvpm_drain}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 1550 0 0 {name=MPD9
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2900 1550 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {small, holds a dc level} 2930 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2860 1550 0 0 {name=l177 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 2900 1520 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2900 1580 0 1 {name=l179 sig_type=std_logic lab=mvpr_drain}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1550 0 0 {name=MND7
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3380 1550 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {small, holds a dc level} 3410 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3340 1550 0 0 {name=l181 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3380 1520 0 1 {name=l182 sig_type=std_logic lab=m1_drain}
+C {lab_pin.sym} 3380 1580 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 1550 0 0 {name=MND8
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3860 1550 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {small, holds a dc level} 3890 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 1550 0 0 {name=l185 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3860 1520 0 1 {name=l186 sig_type=std_logic lab=m2_drain}
+C {lab_pin.sym} 3860 1580 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4320 1550 0 0 {name=MND9
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4340 1550 0 1 {name=l188 sig_type=std_logic lab=VSS}
+T {small, holds a dc level} 4370 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4300 1550 0 0 {name=l189 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 4340 1520 0 1 {name=l190 sig_type=std_logic lab=mbt_source}
+C {lab_pin.sym} 4340 1580 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 1550 0 0 {name=MND10
+w=1u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4820 1550 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {small, holds a dc level} 4850 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4780 1550 0 0 {name=l193 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 4820 1520 0 1 {name=l194 sig_type=std_logic lab=mvd1_drain}
+C {lab_pin.sym} 4820 1580 0 1 {name=l195 sig_type=std_logic lab=VSS}

@@ -294,24 +294,24 @@ pin("Metal2", "VDD", 0.0, 0.0, 1.0, RAIL_WIDTH)
 HV_PMOS = "pmosHV"
 HV_NMOS = "nmosHV"
 _, y = draw_row("dcur", [
-    mos(HV_PMOS, 67, 2, 17, "VDD", "net8", "dcur"),
-    mos(HV_PMOS, 80, 2, 20, "VDD", "net14", "dcur"),
-    mos(HV_PMOS, 28, 2, 8, "VDD", "net15", "dcur"),
+    mos(HV_PMOS, 67, 2, 17, "VDD", "mvpo_drain", "dcur"),
+    mos(HV_PMOS, 80, 2, 20, "VDD", "mvpm_drain", "dcur"),
+    mos(HV_PMOS, 28, 2, 8, "VDD", "mvpr_drain", "dcur"),
 ], RAIL_WIDTH + 0.3)
 y = tie_row("dcur_tie", y, "VDD", False)
 
 # their cascodes
 _, y = draw_row("dcur_cascode", [
-    mos(HV_PMOS, 105, 1, 26, "net8", "VBT", "vcp"),
-    mos(HV_PMOS, 124, 1, 31, "net14", "dcur", "vcp"),
+    mos(HV_PMOS, 105, 1, 26, "mvpo_drain", "VBT", "vcp"),
+    mos(HV_PMOS, 124, 1, 31, "mvpm_drain", "dcur", "vcp"),
     gap(2.0),
     mos(HV_PMOS, 1, 0.45, 1, "VDD", "dcur", "EN_H"),
-], y)
+] + [mos(HV_PMOS, 1, 0.45, 1, "VDD", net, "EN_H") for net in ("mvpo_drain", "mvpm_drain")], y)
 y = tie_row("dcur_cascode_tie", y, "VDD", False)
 
 # vp mirrors interdigitated in one device, a dummy finger at each end
 MIRROR_PATTERN = ["M5", "MNF", "MBN", "M3", "M4", "M5", "MVU", "MNF", "M5"]
-MIRROR_DRAIN = {"M3": "net3", "M4": "net1", "M5": "net16", "MVU": "net11", "MBN": "vcn", "MNF": "VBN"}
+MIRROR_DRAIN = {"M3": "m3_drain", "M4": "m4_drain", "M5": "m5_drain", "MVU": "mvu_drain", "MBN": "vcn", "MNF": "VBN"}
 fingers = 2 * len(MIRROR_PATTERN) + 2
 mirror = {"kind": HV_PMOS, "w": 4 * fingers, "l": 2, "ng": fingers,
           "strips": ["VDD"] + sum((["VDD", MIRROR_DRAIN[unit]] for unit in MIRROR_PATTERN), []) + ["VDD", "VDD"],
@@ -319,7 +319,7 @@ mirror = {"kind": HV_PMOS, "w": 4 * fingers, "l": 2, "ng": fingers,
 _, y = draw_row("mirror", [
     mirror,
     gap(1.0),
-    mos(HV_PMOS, 4.4, 0.45, 4, "net10", "VBP", "VBP"),
+    mos(HV_PMOS, 4.4, 0.45, 4, "net4", "VBP", "VBP"),
     gap(34.0),
     mos(HV_PMOS, 0.3, 12, 1, "VDD", "sx", "ENB_H"),
 ], y)
@@ -327,16 +327,15 @@ y = tie_row("mirror_tie", y, "VDD", False)
 
 # cascodes of the vp mirrors
 _, y = draw_row("mirror_cascode", [
-    mos(HV_PMOS, 24, 1, 6, "net16", "VBT", "vcp"),
-    mos(HV_PMOS, 8, 1, 2, "net3", "vp", "vcp"),
-    mos(HV_PMOS, 8, 1, 2, "net7", "vcp", "vcp"),
-    mos(HV_PMOS, 8, 1, 2, "net1", "vn", "vcp"),
-    mos(HV_PMOS, 8, 1, 2, "net11", "vs2", "vcp"),
-    mos(HV_PMOS, 42, 1, 10, "net15", "vnx", "vcp"),
+    mos(HV_PMOS, 24, 1, 6, "m5_drain", "VBT", "vcp"),
+    mos(HV_PMOS, 8, 1, 2, "m3_drain", "vp", "vcp"),
+    mos(HV_PMOS, 8, 1, 2, "net3", "vcp", "vcp"),
+    mos(HV_PMOS, 8, 1, 2, "m4_drain", "vn", "vcp"),
+    mos(HV_PMOS, 8, 1, 2, "mvu_drain", "vs2", "vcp"),
+    mos(HV_PMOS, 42, 1, 10, "mvpr_drain", "vnx", "vcp"),
     gap(2.0),
-    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vp", "EN_H"),
-    mos(HV_PMOS, 1, 0.45, 1, "VDD", "vcp", "EN_H"),
-], y)
+] + [mos(HV_PMOS, 1, 0.45, 1, "VDD", net, "EN_H")
+       for net in ("vp", "vcp", "m5_drain", "m3_drain", "m4_drain", "mvu_drain", "mvpr_drain")], y)
 y = tie_row("mirror_cascode_tie", y, "VDD", False)
 box("NWell", 0.0, 0.0, WIDTH, y - 0.2)
 NWELL_TOP = y - 0.2
@@ -346,26 +345,26 @@ y = tie_row("pair_tie_low", NWELL_TOP + 1.2, "VSS", True)
 
 # beta multiplier pair in common centroid, M1 on A and M2 on B, a dummy at each end
 PAIR_PATTERN = "DBBABBBBABBD"
-PAIR_SOURCE = {"A": "VSS", "B": "net5", "D": "VSS"}
-PAIR_DRAIN = {"A": "net2", "B": "net4", "D": "VSS"}
+PAIR_SOURCE = {"A": "VSS", "B": "net1", "D": "VSS"}
+PAIR_DRAIN = {"A": "m1_drain", "B": "m2_drain", "D": "VSS"}
 PAIR_GATE = {"A": "vn", "B": "vn", "D": "VSS"}
 _, y = draw_row("pair", [
     mos(HV_NMOS, 16, 1, 4, PAIR_SOURCE[unit], PAIR_DRAIN[unit], PAIR_GATE[unit]) for unit in PAIR_PATTERN
 ] + [
     gap(2.0),
     mos(HV_NMOS, 32, 1, 8, "VSS", "vcp", "vn"),
-], y)
+] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("m1_drain", "m2_drain")], y)
 y = tie_row("pair_tie", y, "VSS", True)
 
 # cascodes above the pair units they serve, start-up devices at the far end
-CASCODE_SOURCE = {"A": "net2", "B": "net4", "D": "VSS"}
+CASCODE_SOURCE = {"A": "m1_drain", "B": "m2_drain", "D": "VSS"}
 CASCODE_DRAIN = {"A": "vn", "B": "vp", "D": "VSS"}
 CASCODE_GATE = {"A": "vcn", "B": "vcn", "D": "VSS"}
 _, y = draw_row("cascode", [
     mos(HV_NMOS, 16, 1, 4, CASCODE_SOURCE[unit], CASCODE_DRAIN[unit], CASCODE_GATE[unit]) for unit in PAIR_PATTERN
 ] + [
     gap(2.0),
-    mos(HV_NMOS, 32, 1, 8, "net6", "vcn", "vcn"),
+    mos(HV_NMOS, 32, 1, 8, "net2", "vcn", "vcn"),
     gap(4.0),
     mos(HV_NMOS, 16, 1, 4, "VSS", "sx", "vn"),
     mos(HV_NMOS, 8, 0.45, 1, "vcn", "vp", "sx"),
@@ -375,19 +374,19 @@ y = tie_row("cascode_tie", y, "VSS", True)
 
 # vgs over r branch, the vbt output and rb between dummies
 _, y = draw_row("branch", [
-    mos(HV_NMOS, 64, 2, 16, "net13", "dcur", "vs2"),
-    mos(HV_NMOS, 32, 1, 8, "net12", "vs2", "vs2"),
-    mos(HV_NMOS, 32, 1, 8, "VSS", "net12", "net12"),
+    mos(HV_NMOS, 64, 2, 16, "net5", "dcur", "vs2"),
+    mos(HV_NMOS, 32, 1, 8, "mvd1_drain", "vs2", "vs2"),
+    mos(HV_NMOS, 32, 1, 8, "VSS", "mvd1_drain", "mvd1_drain"),
     gap(0.6),
     resistor(RB_LENGTH, "VSS", "VSS", upright=True),
     gap(1.2),
-    resistor(RB_LENGTH, "VSS", "net5", upright=True),
+    resistor(RB_LENGTH, "VSS", "net1", upright=True),
     gap(1.2),
     resistor(RB_LENGTH, "VSS", "VSS", upright=True),
     gap(0.6),
-    mos(HV_NMOS, 160, 0.45, 16, "VSS", "net9", "EN_H"),
+    mos(HV_NMOS, 160, 0.45, 16, "VSS", "mbt_source", "EN_H"),
     gap(1.0),
-    mos("nmos", 213, 0.9, 24, "net9", "VBT", "VBT"),
+    mos("nmos", 213, 0.9, 24, "mbt_source", "VBT", "VBT"),
 ], y, device_gap=0.8)
 y = tie_row("branch_tie", y, "VSS", True)
 
@@ -399,14 +398,14 @@ y = tie_row("sink_tie", y, "VSS", True)
 
 _, y = draw_row("sink_reference", [
     mos(HV_NMOS, 128, 3, 32, "VSS", "vnx", "vnx"),
-] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("vnx", "vs2")], y)
+] + [mos(HV_NMOS, 1, 0.45, 1, "VSS", net, "ENB_H") for net in ("vnx", "vs2", "mbt_source", "mvd1_drain")], y)
 y = tie_row("sink_reference_tie", y, "VSS", True)
 
 # long resistors, and the vbn follower in its own well tied to vbn
 _, y = draw_row("resistors", [
-    resistor(90, "VDD", "net7"),
+    resistor(90, "VDD", "net3"),
     gap(1.5),
-    resistor(7, "net13", "VSS"),
+    resistor(7, "net5", "VSS"),
     gap(3.0),
     mos(HV_PMOS, 40, 0.45, 8, "VBN", "VSS", "REFF"),
     gap(2.5),
@@ -419,9 +418,9 @@ for k in range(12):
     contacts(MBF_X - 2.3 + 0.07, MBF_X - 1.6 - 0.07, mbf_y + 0.3 + 0.4 * k)
 box("NWell", MBF_X - 2.9, mbf_y - 1.0, MBF_X + 7.4, mbf_y + 5.7)
 _, y = draw_row("resistors_second", [
-    resistor(52, "net6", "VSS"),
+    resistor(52, "net2", "VSS"),
     gap(1.5),
-    resistor(34, "VDD", "net10"),
+    resistor(34, "VDD", "net4"),
 ], y)
 y = tie_row("resistors_tie", y, "VSS", True)
 
