@@ -9,8 +9,9 @@ circuit over the worst-case set. D1 to D5 and d1 to d4 come from a review of the
 modelled bias-set design, which reran it outside the sign-off. H1 to H5 come from a review of
 the targets for holding the range, worked through the plan's impedance equation. P1 to P5 come
 from one reviewer who read only the specification and the plan of the centred design point and
-ran two decks of its core over the ranges. Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. Figures of the first rows are from
+ran two decks of its core over the ranges. W1 was found on the drawn circuit after the reviews.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Figures of the first rows are from
 the schematic netlists. Figures of the rows from D1 on are from the centred design point with the
 core extracted, unless the row names a scratch deck.
 
@@ -370,3 +371,10 @@ core extracted, unless the row names a scratch deck.
      - Rs is 10 ohm in the input network, and the model carries it in its pad term (-1.7 nH at
        tt).
      - model bench, zin
+   * - W1
+     - After a long power-down the node between M2 and M2C floats, and the pad settles in 208 ns at
+       ss_cold.
+     - minor
+     - Every inner node of the bias is held in power-down. 143.4 ns at ss_cold, four leaves
+       extracted.
+     - wake_long_off_settle, wake_long_off

@@ -180,11 +180,16 @@ an rppd drop from VDD, sunk by a mirror of the VGS branch, so n2 sits a fixed dr
 VBN is a pMOS follower of REFF. M2C sits in the VDD well and no core device has a well of its own.
 
 In power-down the tail switch MEN opens the pair's current path, L, ret and n2 go to VDD, VBT
-goes to VSS, VBN to VSS and VBP to VDD, and every gate of the bias goes to its off rail.
+goes to VSS, VBN to VSS and VBP to VDD, and every gate of the bias goes to its off rail. Every
+node of the bias that lies between two devices that are then off, such as the drain of the beta
+multiplier's M2 under its cascode, is held at VDD or VSS by a 1/0.45 um switch, so the bias wakes
+from the same state after any off time. The wake bench takes EN low for 20 us, and the
+wake_long_off bench wakes the cell from its power-down operating point, the state that a long
+power-down leaves.
 
 ## Layout
 
-![The whole circuit, odenic, 50,014 um2 (KLayout view of build/gds/odenic.gds)](doc/odenic.png)
+![The whole circuit, odenic, 50,431 um2 (KLayout view of build/gds/odenic.gds)](doc/odenic.png)
 
 Each leaf is drawn by one KLayout script in layout/, and `layout/odenic.py` places the four
 leaves and draws the wires between them. The core sits at the lower right and the bias above it,
@@ -197,10 +202,10 @@ the core and bias. Every port of odenic is on the left edge.
 | cell | script | size (um) | area (um2) |
 |---|---|---|---|
 | odenic_core | layout/odenic_core.py | 128.6 x 116.9 | 15,032 |
-| odenic_bias | layout/odenic_bias.py | 127.0 x 168.1 | 21,342 |
+| odenic_bias | layout/odenic_bias.py | 127.0 x 170.5 | 21,647 |
 | odenic_inbias | layout/odenic_inbias.py | 35.7 x 60.7 | 2,167 |
 | odenic_pd | layout/odenic_pd.py | 28.2 x 13.6 | 384 |
-| odenic | layout/odenic.py | 173.7 x 288.0 | 50,014 |
+| odenic | layout/odenic.py | 173.7 x 290.4 | 50,431 |
 
 In the bias the beta multiplier's M1 and M2 are 16/1 um units of four fingers in common centroid
 (DBBABBBBABBD) with their cascodes as units above them, the vp mirrors M3, M4, M5, MVU, MBN and

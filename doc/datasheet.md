@@ -40,7 +40,7 @@ the other cells were drawn. The README's results give every row with all four le
 | block | function |
 |---|---|
 | odenic_core | the inverter: pair M1 and M1R with their cascodes, R2, the tail MT and its lead capacitor CLEAD, M2 with its cascode M2C, RL, the return diode MD, the cmim C and CN |
-| odenic_bias | cascoded beta multiplier with an rppd Rb and a start-up branch, giving VBT for the tail, VBN for the pair's cascodes and VBP for M2's cascode |
+| odenic_bias | cascoded beta multiplier with an rppd Rb and a start-up branch, giving VBT for the tail, VBN for the pair's cascodes and VBP for M2's cascode, with the switches that hold its inner nodes in power-down |
 | odenic_inbias | Rs from PAD to X, and the RC filter from REF to REFF, the gate of M1R |
 | odenic_pd | EN receiver, level shift to VDD, and the switches that hold every bias line in power-down |
 
@@ -129,13 +129,19 @@ pad through 60 ohm or less, dc included. The full table is in doc/results.md.
 ## Power-down and wake-up
 
 With EN low the pair's tail switch opens, L, ret and the cascode node go to VDD, VBT and VBN go to
-VSS and VBP to VDD, and every gate of the bias goes to its off rail. No line is left on its own
-capacitance, so the off time has no upper bound. The power-down current at ff_hot is in the
-README's table (i_pd row).
+VSS and VBP to VDD, and every gate of the bias goes to its off rail. Every node of the bias that
+lies between two devices that are then off is held at VDD or VSS as well, so the bias is in the
+same state after any off time. In the core the pair's tail node group and its cascode nodes are
+held by leakage alone. The power-down current at ff_hot is in the README's table (i_pd row).
 
-When EN rises, the supply current comes within 2% of its final value in 116 to 133 ns and the pad
-settles within 1% in at most 149 ns, with no ringing (wake and wake_settle rows at the three
+When EN rises, the supply current comes within 2% of its final value in 116 to 130 ns and the pad
+settles within 1% in at most 144 ns, with no ringing (wake and wake_settle rows at the three
 locked corners, four leaves extracted, and their rows at the rail's ends in the README's table).
+These rows take EN low for 20 us. The wake_long_off rows wake the cell from its power-down
+operating point instead, the state that a long power-down leaves, with the core's leakage-held
+nodes at their long-off level. The pad then settles within 1% in at most 144 ns at the three
+locked corners and the rail's ends, within 1 ns of the figures after 20 us off (four leaves
+extracted).
 From a supply ramp with EN high the bias starts as VDD crosses 3.0 V on ramps of 1 us and 100 us
 (por rows), because the currents no longer follow VDD.
 
@@ -193,8 +199,8 @@ and the top cell odenic places them and draws the wires between them. Every cell
 clean in the kit's DRC deck and matched by LVS (`signoff run` on signoff/odenic_core.toml,
 odenic_bias.toml, odenic_inbias.toml, odenic_pd.toml and odenic_top.toml).
 
-The outline runs from (-45.70, -81.60) to (127.99, 206.35) um in the cell's own coordinates,
-173.7 by 288.0 um, and the area is 50,014 um2 (core 15,032, bias 21,342, input network 2,167 and
+The outline runs from (-45.70, -81.60) to (127.99, 208.75) um in the cell's own coordinates,
+173.7 by 290.4 um, and the area is 50,431 um2 (core 15,032, bias 21,647, input network 2,167 and
 power-down cell 384 um2). Every port is on the left edge.
 
 | port | layer | label at (um) | pin |

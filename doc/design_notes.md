@@ -576,3 +576,33 @@ The kit's PCell library writes that one file in the temporary folder when KLayou
 deletes it once read, and signoff builds its faults side by side, so two KLayout runs that start
 together can delete it under each other. The Makefile now gives each KLayout run a TMPDIR of its
 own under build/tmp.
+
+### A node of the beta multiplier floated in power-down
+
+In power-down vn and vcn sit at VSS, so the beta multiplier's M2 and its cascode M2C are both off,
+and the node between them (m2_drain) was held by nothing but leakage. The wake bench takes EN low
+for 20 us, in which that node moves little at -40 C, so it woke the cell from a state close to
+the active one. After a long power-down the node reaches the level that leakage sets, 1.34 V
+against -0.06 V after 20 us off, and from there the loop and VBT came up late. A bench that wakes
+the cell from the power-down operating point (wake_long_off) read 206.0, 208.0 and 206.6 ns at
+ss_cold with the rail at 1.17, 1.3 and 1.43 V against 200 ns, and 193.2 to 194.4 ns at 3.6 V
+(four leaves extracted). Setting only m2_drain to its short-off level in the same start gave
+about 152 ns, and setting the tail node group, the VGS stack's middle node, M1's cascode node or
+VBT's switch node instead gave 207.6 to 208.0 ns, so m2_drain alone was the cause.
+
+The same start showed two traps in the simulation. At -40 C the off devices leak less than the
+1 pA that the default gmin of 1e-12 S draws at 1 V, so with the default the operating point put
+m2_drain at 0.31 V, near its short-off level, and the bench passed at 151 ns. With gmin at
+1e-15 S and the default 100 Newton iterations the operating point reached a different level of
+the floating node at each rail, and once the bias was mended it failed to converge at some
+points. The bench now runs with gmin at 1e-15 S and 5000 iterations, which converges at every
+corner and rail and gives the same active operating point as the default options.
+
+Fix: every node of the bias that power-down leaves between two off devices is held, not only
+m2_drain. The drains of M4, M3, M5, MVPO, MVU, MVPM and MVPR go to VDD through 1/0.45 um hv pMOS
+gated by EN_H, and the drains of M1 and M2, the source of MBT and the drain of MVD1 to VSS through
+1/0.45 um hv nMOS gated by ENB_H. The long-off wake then settles in 131.8 to 144.0 ns over the
+three corners and rails and in 125.1 to 127.8 ns at ss_cold and 3.6 V, and the figures of the
+active cell did not move (zin at the three corners, -43.11, -44.29 and -46.67 nH, and the bound,
+the passive corners crossed and the REF offset points of signoff/pending as before). The core's
+tail node group and its cascode nodes are still held by leakage alone in power-down.
