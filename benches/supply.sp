@@ -7,7 +7,9 @@ vport pin 0 dc {vpad}
 
 .control
 set num_threads=1
-dc vvdd 2.9 3.7 0.01
+* The sweep runs down from the top of the range, because at 2.9 V at ss_cold the operating point
+* does not always converge from the running bias's nodeset.
+dc vvdd 3.7 2.9 -0.01
 let supply = -i(vvdd)
 meas dc supply_307 find supply at=3.07
 meas dc supply_360 find supply at=3.6

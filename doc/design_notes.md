@@ -606,3 +606,11 @@ three corners and rails and in 125.1 to 127.8 ns at ss_cold and 3.6 V, and the f
 active cell did not move (zin at the three corners, -43.11, -44.29 and -46.67 nH, and the bound,
 the passive corners crossed and the REF offset points of signoff/pending as before). The core's
 tail node group and its cascode nodes are still held by leakage alone in power-down.
+
+### The supply bench lost its first operating point
+
+With the hold switches added, the supply bench's dc sweep from 2.9 V did not converge at its first
+point at ss_cold with the rail at 1.17 and 1.3 V (gmin and source stepping failed), although the
+same circuit converges there from 3.7 V and from an operating point without the nodeset, at
+3.285 mA in both. The sweep now runs down from 3.7 V, and supply_flat reads 0.63 to 0.75% at the
+three corners and rail levels as before (supply bench, four leaves extracted).
