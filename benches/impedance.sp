@@ -3,6 +3,11 @@
 * port
 vport pin 0 dc {vpad} ac 1
 
+* The extractions hold pieces of metal that only capacitors join to the circuit, and at ss, -40 C
+* and 3.0 V the operating point failed to converge at some points. 1 Tohm from every node to ground
+* gives each a dc path and draws at most 3.6 pA from any node.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 op

@@ -36,6 +36,18 @@ ROWS = {
     "re_100m_inbias": ("Re at 100 MHz on the input network alone (odenic_inbias)", ".1f"),
     "i_pd_pd": ("power-down current at ff_hot on the power-down cell alone (odenic_pd)", ".3f"),
     "l_100m_top": ("inductance at 100 MHz on the whole drawn circuit (odenic_top)", ".1f"),
+    "array_l_100m_typ": ("inductance at 100 MHz of each patch, typical corner (odenic_array)", ".1f"),
+    "array_l_100m": ("inductance at 100 MHz of each patch (odenic_array)", ".1f"),
+    "array_re_100m": ("Re(Zin) at 100 MHz of each patch (odenic_array)", ".1f"),
+    "array_wake_settle": ("pad settling after the four patches wake (odenic_array)", ".1f"),
+    "array_wake_osc": ("oscillation after the four patches wake (odenic_array)", ".2g", "1e-6"),
+    "register_bench": ("register against its model, mismatches (odenic_array)", ".0f"),
+    "register_reset": ("register outputs unknown after reset (odenic_array)", ".0f"),
+    "flow_violations": ("violations of the register's routed block (odenic_array)", ".0f"),
+    "flow_setup_slow": ("setup slack of the register, slow corner (odenic_array)", ".3f"),
+    "flow_hold_slow": ("hold slack of the register, slow corner (odenic_array)", ".3f"),
+    "flow_setup_fast": ("setup slack of the register, fast corner (odenic_array)", ".3f"),
+    "flow_hold_fast": ("hold slack of the register, fast corner (odenic_array)", ".3f"),
     "l_100m_vpad": ("L with the pad and REF at 1.17 V and 1.43 V", ".1f"),
     "re_100m_vpad": ("Re with the pad and REF at 1.17 V and 1.43 V", ".1f"),
     "step_settle_vpad": ("step settling with the pad and REF at 1.17 V and 1.43 V", ".2f"),
@@ -294,11 +306,21 @@ def configurations(signoff):
     return ["odenic"] + [name for name in names if name != "odenic"]
 
 
+def unbuilt_row(spec):
+    label, percent, _ = describe(spec, {})
+    bench = spec["figure"].split(".")[0]
+    return f"| {label} | {bench} | {limit_text(spec, percent)} |  |  |  | not built, pending |"
+
+
 def table(signoff, runs):
     pending = read_pending(signoff / "pending")
     locked, own = [], []
     for configuration in configurations(signoff):
         limits = read_toml(signoff / f"{configuration}.limits.toml")
+        # a locked part that signoff/pending lists as not built has no configuration and no run yet
+        if configuration in pending and not (signoff / f"{configuration}.toml").exists():
+            locked += [unbuilt_row(spec) for spec in limits.get("spec", [])]
+            continue
         settings = read_toml(signoff / f"{configuration}.toml")
         values = read_values(runs / configuration / "spec" / "values.csv")
         statuses, inputs = read_report(runs / configuration / "report.json")

@@ -137,3 +137,27 @@ def test_own_row_at_another_corner_fails(case):
     edit(case / "runs" / "odenic" / "spec" / "values.csv", "supply_flat,ff_hot vpad=1.17", "supply_flat,tt vpad=1.17")
     with pytest.raises(TableError, match="supply_flat has a value at tt vpad=1.17, where it does not run"):
         generate(case)
+
+
+UNBUILT = """kind = "models"
+
+[[spec]]
+name = "array_l_100m"
+figure = "array.l_100m_nh"
+min = -75
+max = -25
+unit = "nH"
+"""
+
+
+def test_locked_part_not_built_is_listed_as_pending(case):
+    (case / "signoff" / "odenic_array.limits.toml").write_text(UNBUILT)
+    edit(case / "signoff" / "pending", "layout ", "odenic_array   the array is not built\nlayout ")
+    row = "| inductance at 100 MHz of each patch (odenic_array) | array | -75 to -25 nH |  |  |  | not built, pending |"
+    assert row in generate(case).splitlines()
+
+
+def test_locked_part_without_configuration_or_pending_row_fails(case):
+    (case / "signoff" / "odenic_array.limits.toml").write_text(UNBUILT)
+    with pytest.raises(TableError, match="odenic_array.toml: cannot be read"):
+        generate(case)

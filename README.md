@@ -71,22 +71,34 @@ is not met or not built yet.
 |---|---|---|---|---|---|---|
 | inductance at 100 MHz, typical corner | zin | -75 to -25 nH | -43.1 |  |  | met, core and bias and inbias and pd extracted |
 | inductance at 100 MHz | zin | -75 to -25 nH | -43.1 | -44.3 | -46.7 | met, core and bias and inbias and pd extracted |
-| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.965 | 0.868 | 1.051 | met, core and bias and inbias and pd extracted |
+| L(300 MHz)/L(50 MHz) | zin | 0.7 to 1.3 | 0.964 | 0.867 | 1.050 | met, core and bias and inbias and pd extracted |
 | Re(Zin) at 100 MHz | zin | -450 to -150 ohm | -232.1 | -204.7 | -266.7 | met, core and bias and inbias and pd extracted |
-| inductance, 20 mismatch samples | zin | -75 to -25 nH | -46.4 to -40.1 | -47.7 to -40.8 | -50.2 to -43.8 | met, core and bias and inbias and pd extracted |
+| inductance, 20 mismatch samples | zin | -75 to -25 nH | -45.5 to -40.9 | -46.9 to -41.8 | -49.1 to -44.5 | met, core and bias and inbias and pd extracted |
 | step settling to 1% | step | at most 200 ns | 1.96 | 2.00 | 1.93 | met, core and bias and inbias and pd extracted |
 | oscillation after the step | step | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core and bias and inbias and pd extracted |
-| pad settling after wake-up | wake | at most 200 ns | 141.5 | 148.8 | 134.1 | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up | wake | at most 200 ns | 137.6 | 143.9 | 132.2 | met, core and bias and inbias and pd extracted |
 | oscillation after wake-up | wake | at most 0.2 mV | < 1e-6 | < 1e-6 | < 1e-6 | met, core and bias and inbias and pd extracted |
-| supply current within 2% after EN | wake | at most 250 ns | 125.5 | 132.8 | 116.1 | met, core and bias and inbias and pd extracted |
+| supply current within 2% after EN | wake | at most 250 ns | 121.6 | 129.9 | 116.2 | met, core and bias and inbias and pd extracted |
 | power-on, 1 us ramp | por_1us | at most 2 us | 0.10 | 0.01 | 0.17 | met, core and bias and inbias and pd extracted |
 | power-on, 100 us ramp | por_100us | at most 2 us | 0.00 | 0.00 | 0.00 | met, core and bias and inbias and pd extracted |
 | active power at 3.3 V, 27 C | wake | at most 15 mW | 11.89 |  |  | met, core and bias and inbias and pd extracted |
 | power-down current at ff_hot | wake | at most 1 uA |  |  | 0.010 | met, core and bias and inbias and pd extracted |
-| model against transistors, L at 100 MHz | model | at most 15% | 5.8 | 5.2 | 6.0 | met, core and bias and inbias and pd extracted |
+| model against transistors, L at 100 MHz | model | at most 15% | 5.8 | 5.1 | 6.0 | met, core and bias and inbias and pd extracted |
 | noise at 100 MHz | noise | at most 5 nV/rtHz | 10.20 |  |  | missed, stretch, core and bias and inbias and pd extracted |
-| mismatch sigma of L over its mean | zin | at most 5% | 4.0 |  |  | met, stretch, core and bias and inbias and pd extracted |
-| supply current within 2% after EN on the bias alone (odenic_bias) | wake | at most 250 ns | 125.5 | 132.8 | 116.1 | met, bias extracted |
+| mismatch sigma of L over its mean | zin | at most 5% | 2.9 |  |  | met, stretch, core and bias and inbias and pd extracted |
+| inductance at 100 MHz of each patch, typical corner (odenic_array) | array | -75 to -25 nH |  |  |  | not built, pending |
+| inductance at 100 MHz of each patch (odenic_array) | array | -75 to -25 nH |  |  |  | not built, pending |
+| Re(Zin) at 100 MHz of each patch (odenic_array) | array | -450 to -150 ohm |  |  |  | not built, pending |
+| pad settling after the four patches wake (odenic_array) | array_wake | at most 200 ns |  |  |  | not built, pending |
+| oscillation after the four patches wake (odenic_array) | array_wake | at most 0.2 mV |  |  |  | not built, pending |
+| register against its model, mismatches (odenic_array) | register | at most 0 |  |  |  | not built, pending |
+| register outputs unknown after reset (odenic_array) | register | at most 0 |  |  |  | not built, pending |
+| violations of the register's routed block (odenic_array) | flow | at most 0 |  |  |  | not built, pending |
+| setup slack of the register, slow corner (odenic_array) | flow | at least 0 ns |  |  |  | not built, pending |
+| hold slack of the register, slow corner (odenic_array) | flow | at least 0 ns |  |  |  | not built, pending |
+| setup slack of the register, fast corner (odenic_array) | flow | at least 0 ns |  |  |  | not built, pending |
+| hold slack of the register, fast corner (odenic_array) | flow | at least 0 ns |  |  |  | not built, pending |
+| supply current within 2% after EN on the bias alone (odenic_bias) | wake | at most 250 ns | 121.6 | 129.9 | 116.2 | met, bias extracted |
 | inductance at 100 MHz on the core alone (odenic_core) | zin | -75 to -25 nH | -43.1 | -44.3 | -46.7 | met, core extracted |
 | Re at 100 MHz on the input network alone (odenic_inbias) | zin | -450 to -150 ohm | -232.1 | -204.7 | -266.7 | met, inbias extracted |
 | power-down current at ff_hot on the power-down cell alone (odenic_pd) | wake | at most 1 uA |  |  | 0.010 | met, pd extracted |
@@ -97,16 +109,20 @@ and the settings it runs at, the one with the least margin to its limit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -41.9 | tt, pad 1.17 V | met, core and bias and inbias and pd extracted |
+| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -42.0 | tt, pad 1.17 V | met, core and bias and inbias and pd extracted |
 | Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -195.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | step settling with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 3.31 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
-| pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 149.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
-| supply current within 2% after EN with the pad and REF at 1.17 V and 1.43 V | at most 250 ns | 133.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
-| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -41.9 | ss_cold, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 145.4 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| supply current within 2% after EN with the pad and REF at 1.17 V and 1.43 V | at most 250 ns | 129.4 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up from a long power-down, pad 1.17 to 1.43 V | at most 200 ns | 144.0 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| oscillation after wake-up from a long power-down | at most 0.2 mV | < 1e-6 | ss_cold, pad 1.17 V | met, core and bias and inbias and pd extracted |
+| supply current within 2% after EN from a long power-down | at most 250 ns | 130.0 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| pad settling after wake-up from a long power-down, slow and cold at 3.6 V | at most 200 ns | 127.8 | ss_cold, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
+| L, slow and cold at 3.6 V, pad 1.17 to 1.43 V | -75 to -25 nH | -42.0 | ss_cold, VDD 3.6 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | L, fast and hot at 3.0 V, pad 1.17 to 1.43 V | -75 to -25 nH | -53.4 | ff_hot, VDD 3.0 V, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | power at 3.3 V, 27 C, pad at 1.17 V and 1.43 V | at most 15 mW | 12.37 | tt, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | supply current, largest deviation over 3.07 to 3.6 V | at most 1% | 0.75 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
-| L(20 MHz)/L(100 MHz) | 0.7 to 1.3 | 1.238 | ss_cold | met, core and bias and inbias and pd extracted |
+| L(20 MHz)/L(100 MHz) | 0.7 to 1.3 | 1.237 | ss_cold | met, core and bias and inbias and pd extracted |
 | L with REF 20 mV off the pad | -75 to -25 nH | -28.9 | tt, REF -20 mV | met, core and bias and inbias and pd extracted |
 | Re with REF 20 mV off the pad | -450 to -150 ohm | -192.6 | ss_cold, REF -20 mV | met, core and bias and inbias and pd extracted |
 | kick current over the reference current, bias running | at most 1% | 8.7e-06 | ff_hot | met, core and bias and inbias and pd extracted |
@@ -127,10 +143,10 @@ drawn as M2, is caught by LVS.
 
 Over the whole operating range the design keeps every figure inside its window. `make range`
 runs the zin bench (four leaves extracted) at 81 points with typical passives and at 24 points of
-the eight passive crossings, and none lies outside. The worst points are L -63.4 nH at ff MOS, wcs
-passives, 85 C, 3.0 V and the pad at 1.43 V, L(300)/L(50) 1.257 at ss MOS, bcs passives, 85 C,
+the eight passive crossings, and none lies outside. The worst points are L -63.5 nH at ff MOS, wcs
+passives, 85 C, 3.0 V and the pad at 1.43 V, L(300)/L(50) 1.256 at ss MOS, bcs passives, 85 C,
 3.6 V, 1.17 V, and Re(Zin) -165.8 ohm at ff MOS, typical passives, -40 C, 3.6 V, 1.43 V. Twenty
-mismatch samples at the first of them span -68.1 to -59.5 nH (`make mismatch_worst`). Every device that must stay
+mismatch samples at the first of them span -66.7 to -60.4 nH (`make mismatch_worst`). Every device that must stay
 saturated keeps 106.7 mV or more over the worst-case set (`make headroom`, schematic). The tables
 are in doc/results.md, and the points that lie outside the locked corners' reach, the passive
 corners crossed, REF offset at the range's ends and the pre_layout=0 bound, stand in

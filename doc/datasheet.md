@@ -63,10 +63,10 @@ them, over the whole operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at
 
 | parameter | condition | figure | limit | run |
 |---|---|---|---|---|
-| L at 100 MHz | 105 points of the range and its passive crossings | -63.4 to -30.8 nH | -75 to -25 nH | make range, four leaves extracted |
-| L(300 MHz)/L(50 MHz) | the same points | 0.801 to 1.257 | 0.7 to 1.3 | make range, four leaves extracted |
+| L at 100 MHz | 105 points of the range and its passive crossings | -63.5 to -30.9 nH | -75 to -25 nH | make range, four leaves extracted |
+| L(300 MHz)/L(50 MHz) | the same points | 0.801 to 1.256 | 0.7 to 1.3 | make range, four leaves extracted |
 | Re(Zin) at 100 MHz | the same points | -308.2 to -165.8 ohm | -450 to -150 ohm | make range, four leaves extracted |
-| L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -68.1 to -59.5 nH, sigma 3.1% | -75 to -25 nH | make mismatch_worst, four leaves extracted |
+| L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -66.7 to -60.4 nH, sigma 2.1% | -75 to -25 nH | make mismatch_worst, four leaves extracted |
 | whole supply current | 3.07 to 3.6 V, three corners, both pad ends | within 0.75% of its 3.6 V value | 1% | supply_flat row |
 | active power | 3.3 V, 27 C, pad 1.17 to 1.43 V | 11.4 to 12.4 mW | 15 mW | power_vpad row |
 | L at 100 MHz, REF 20 mV off the pad | three locked corners | -29.7 to -63.2 nH | -75 to -25 nH | l_100m_ref_offset row |
@@ -159,8 +159,8 @@ corners.
 
 With 20 fixed-seed mismatch samples at each locked corner, L at 100 MHz stays inside its window
 (l_100m_mismatch row), and the sigma of L over 30 samples at tt is below 5% of its mean (l_sigma
-row, a stretch target). At the point of the range with the largest L, 20 samples span -67.6 to
--60.2 nH (make mismatch_worst). The pair is a common centroid of eight units, and M2 and MD are
+row, a stretch target). At the point of the range with the largest L, 20 samples span -66.7 to
+-60.4 nH (make mismatch_worst). The pair is a common centroid of eight units, and M2 and MD are
 interleaved in one diffusion.
 
 ## Impedance model

@@ -607,10 +607,15 @@ active cell did not move (zin at the three corners, -43.11, -44.29 and -46.67 nH
 the passive corners crossed and the REF offset points of signoff/pending as before). The core's
 tail node group and its cascode nodes are still held by leakage alone in power-down.
 
-### The supply bench lost its first operating point
+### Operating points at ss and -40 C
 
-With the hold switches added, the supply bench's dc sweep from 2.9 V did not converge at its first
-point at ss_cold with the rail at 1.17 and 1.3 V (gmin and source stepping failed), although the
-same circuit converges there from 3.7 V and from an operating point without the nodeset, at
-3.285 mA in both. The sweep now runs down from 3.7 V, and supply_flat reads 0.63 to 0.75% at the
-three corners and rail levels as before (supply bench, four leaves extracted).
+With the hold switches added, some operating points at ss and -40 C stopped converging. The supply bench's dc sweep from 2.9 V failed at its first
+point at ss_cold with the rail at 1.17 and 1.3 V (gmin and source stepping failed), while the same
+circuit converges from 3.7 V and from an operating point without the nodeset, at 3.285 mA in both.
+The sweep now runs down from 3.7 V, and supply_flat reads 0.63 to 0.75% at the three corners and
+rail levels as before (supply bench, four leaves extracted). `make range` then lost two of its 105
+points (ss, typical passives, -40 C, 3.0 V, the rail at 1.3 and 1.43 V) in the zin bench. A reltol
+of 1e-4, or leaving out the op before the ac analysis, left failures at other points at ss and
+-40 C, so neither was kept. The extractions hold pieces of metal that only capacitors join to
+the circuit (seven nets in the bias and seven in the core), and with 1 Tohm from every node to
+ground (rshunt) the zin bench converges directly at every point of `make range`.

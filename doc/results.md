@@ -20,7 +20,7 @@ l_ratio and re_100m rows. The runs are on the four extracted leaves. All 105 poi
 | figure | worst value | where | margin to the nearer limit |
 |---|---|---|---|
 | l_100m_nh | -63.45 | ff_wcs_hot_3v0 1.43 | 15.4% |
-| l_ratio_300_50 | 1.257 | ss_bcs_hot_3v6 1.17 | 3.3% |
+| l_ratio_300_50 | 1.256 | ss_bcs_hot_3v6 1.17 | 3.3% |
 | re_100m_ohm | -165.8 | ff_typ -40 3.6 1.43 | 10.6% |
 
 The worst L and the worst Re(Zin) lie at points that no locked corner carries, since ff_wcs_hot
@@ -30,11 +30,11 @@ and re_100m_range_worst hold the nearest points that the locked corners reach: s
 
 | corner | temp (C) | vdd (V) | vpad (V) | L (nH) | L(300)/L(50) | Re (ohm) | windows |
 |---|---|---|---|---|---|---|---|
-| tt_typ | -40 | 3.0 | 1.17 | -35.0 | 0.952 | -194.4 | inside |
+| tt_typ | -40 | 3.0 | 1.17 | -35.0 | 0.951 | -194.4 | inside |
 | tt_typ | -40 | 3.0 | 1.3 | -35.3 | 0.890 | -184.8 | inside |
 | tt_typ | -40 | 3.0 | 1.43 | -36.2 | 0.841 | -177.4 | inside |
 | tt_typ | -40 | 3.3 | 1.17 | -34.1 | 0.959 | -193.3 | inside |
-| tt_typ | -40 | 3.3 | 1.3 | -34.1 | 0.898 | -183.7 | inside |
+| tt_typ | -40 | 3.3 | 1.3 | -34.2 | 0.898 | -183.7 | inside |
 | tt_typ | -40 | 3.3 | 1.43 | -34.7 | 0.849 | -176.1 | inside |
 | tt_typ | -40 | 3.6 | 1.17 | -33.4 | 0.964 | -192.4 | inside |
 | tt_typ | -40 | 3.6 | 1.3 | -33.4 | 0.902 | -182.7 | inside |
@@ -42,8 +42,8 @@ and re_100m_range_worst hold the nearest points that the locked corners reach: s
 | tt_typ | 27 | 3.0 | 1.17 | -43.2 | 1.033 | -242.5 | inside |
 | tt_typ | 27 | 3.0 | 1.3 | -44.7 | 0.951 | -233.6 | inside |
 | tt_typ | 27 | 3.0 | 1.43 | -46.9 | 0.886 | -226.7 | inside |
-| tt_typ | 27 | 3.3 | 1.17 | -41.9 | 1.046 | -241.2 | inside |
-| tt_typ | 27 | 3.3 | 1.3 | -43.1 | 0.965 | -232.1 | inside |
+| tt_typ | 27 | 3.3 | 1.17 | -42.0 | 1.046 | -241.2 | inside |
+| tt_typ | 27 | 3.3 | 1.3 | -43.1 | 0.964 | -232.1 | inside |
 | tt_typ | 27 | 3.3 | 1.43 | -44.8 | 0.901 | -225.1 | inside |
 | tt_typ | 27 | 3.6 | 1.17 | -41.1 | 1.054 | -240.1 | inside |
 | tt_typ | 27 | 3.6 | 1.3 | -42.1 | 0.972 | -231.0 | inside |
@@ -51,98 +51,98 @@ and re_100m_range_worst hold the nearest points that the locked corners reach: s
 | tt_typ | 85 | 3.0 | 1.17 | -52.3 | 1.105 | -294.5 | inside |
 | tt_typ | 85 | 3.0 | 1.3 | -54.9 | 1.004 | -286.4 | inside |
 | tt_typ | 85 | 3.0 | 1.43 | -58.5 | 0.923 | -280.3 | inside |
-| tt_typ | 85 | 3.3 | 1.17 | -50.6 | 1.125 | -292.8 | inside |
-| tt_typ | 85 | 3.3 | 1.3 | -52.8 | 1.025 | -284.5 | inside |
+| tt_typ | 85 | 3.3 | 1.17 | -50.7 | 1.125 | -292.8 | inside |
+| tt_typ | 85 | 3.3 | 1.3 | -52.8 | 1.024 | -284.5 | inside |
 | tt_typ | 85 | 3.3 | 1.43 | -55.6 | 0.946 | -278.1 | inside |
-| tt_typ | 85 | 3.6 | 1.17 | -49.5 | 1.138 | -291.4 | inside |
+| tt_typ | 85 | 3.6 | 1.17 | -49.6 | 1.137 | -291.4 | inside |
 | tt_typ | 85 | 3.6 | 1.3 | -51.5 | 1.036 | -283.0 | inside |
 | tt_typ | 85 | 3.6 | 1.43 | -54.1 | 0.957 | -276.5 | inside |
-| ss_typ | -40 | 3.0 | 1.17 | -38.9 | 0.960 | -209.4 | inside |
+| ss_typ | -40 | 3.0 | 1.17 | -38.9 | 0.959 | -209.5 | inside |
 | ss_typ | -40 | 3.0 | 1.3 | -38.7 | 0.901 | -198.2 | inside |
 | ss_typ | -40 | 3.0 | 1.43 | -39.3 | 0.851 | -189.6 | inside |
 | ss_typ | -40 | 3.3 | 1.17 | -37.8 | 0.969 | -208.3 | inside |
-| ss_typ | -40 | 3.3 | 1.3 | -37.2 | 0.912 | -197.0 | inside |
-| ss_typ | -40 | 3.3 | 1.43 | -37.3 | 0.864 | -188.2 | inside |
-| ss_typ | -40 | 3.6 | 1.17 | -37.1 | 0.975 | -207.4 | inside |
-| ss_typ | -40 | 3.6 | 1.3 | -36.4 | 0.917 | -196.1 | inside |
+| ss_typ | -40 | 3.3 | 1.3 | -37.3 | 0.911 | -197.0 | inside |
+| ss_typ | -40 | 3.3 | 1.43 | -37.4 | 0.864 | -188.2 | inside |
+| ss_typ | -40 | 3.6 | 1.17 | -37.1 | 0.974 | -207.4 | inside |
+| ss_typ | -40 | 3.6 | 1.3 | -36.4 | 0.916 | -196.1 | inside |
 | ss_typ | -40 | 3.6 | 1.43 | -36.4 | 0.869 | -187.2 | inside |
-| ss_typ | 27 | 3.0 | 1.17 | -46.5 | 1.050 | -257.1 | inside |
+| ss_typ | 27 | 3.0 | 1.17 | -46.5 | 1.049 | -257.1 | inside |
 | ss_typ | 27 | 3.0 | 1.3 | -47.6 | 0.968 | -246.8 | inside |
 | ss_typ | 27 | 3.0 | 1.43 | -49.6 | 0.900 | -238.8 | inside |
-| ss_typ | 27 | 3.3 | 1.17 | -45.0 | 1.067 | -255.7 | inside |
+| ss_typ | 27 | 3.3 | 1.17 | -45.0 | 1.066 | -255.7 | inside |
 | ss_typ | 27 | 3.3 | 1.3 | -45.6 | 0.986 | -245.2 | inside |
 | ss_typ | 27 | 3.3 | 1.43 | -46.8 | 0.922 | -237.1 | inside |
 | ss_typ | 27 | 3.6 | 1.17 | -44.1 | 1.076 | -254.6 | inside |
-| ss_typ | 27 | 3.6 | 1.3 | -44.5 | 0.996 | -244.1 | inside |
+| ss_typ | 27 | 3.6 | 1.3 | -44.5 | 0.995 | -244.1 | inside |
 | ss_typ | 27 | 3.6 | 1.43 | -45.5 | 0.931 | -235.8 | inside |
 | ss_typ | 85 | 3.0 | 1.17 | -55.1 | 1.133 | -308.2 | inside |
-| ss_typ | 85 | 3.0 | 1.3 | -57.3 | 1.029 | -298.9 | inside |
+| ss_typ | 85 | 3.0 | 1.3 | -57.3 | 1.029 | -299.0 | inside |
 | ss_typ | 85 | 3.0 | 1.43 | -60.7 | 0.942 | -291.9 | inside |
 | ss_typ | 85 | 3.3 | 1.17 | -53.1 | 1.159 | -306.4 | inside |
 | ss_typ | 85 | 3.3 | 1.3 | -54.6 | 1.057 | -297.0 | inside |
-| ss_typ | 85 | 3.3 | 1.43 | -57.0 | 0.976 | -289.6 | inside |
+| ss_typ | 85 | 3.3 | 1.43 | -57.0 | 0.975 | -289.6 | inside |
 | ss_typ | 85 | 3.6 | 1.17 | -51.9 | 1.174 | -305.1 | inside |
-| ss_typ | 85 | 3.6 | 1.3 | -53.2 | 1.072 | -295.6 | inside |
+| ss_typ | 85 | 3.6 | 1.3 | -53.2 | 1.071 | -295.6 | inside |
 | ss_typ | 85 | 3.6 | 1.43 | -55.2 | 0.990 | -288.1 | inside |
 | ff_typ | -40 | 3.0 | 1.17 | -32.5 | 0.938 | -182.6 | inside |
-| ff_typ | -40 | 3.0 | 1.3 | -33.2 | 0.875 | -174.3 | inside |
+| ff_typ | -40 | 3.0 | 1.3 | -33.3 | 0.875 | -174.3 | inside |
 | ff_typ | -40 | 3.0 | 1.43 | -34.5 | 0.826 | -168.0 | inside |
 | ff_typ | -40 | 3.3 | 1.17 | -31.7 | 0.944 | -181.5 | inside |
-| ff_typ | -40 | 3.3 | 1.3 | -32.3 | 0.881 | -173.2 | inside |
+| ff_typ | -40 | 3.3 | 1.3 | -32.3 | 0.880 | -173.2 | inside |
 | ff_typ | -40 | 3.3 | 1.43 | -33.3 | 0.832 | -166.8 | inside |
-| ff_typ | -40 | 3.6 | 1.17 | -31.0 | 0.948 | -180.6 | inside |
+| ff_typ | -40 | 3.6 | 1.17 | -31.1 | 0.948 | -180.6 | inside |
 | ff_typ | -40 | 3.6 | 1.3 | -31.6 | 0.884 | -172.3 | inside |
-| ff_typ | -40 | 3.6 | 1.43 | -32.6 | 0.835 | -165.8 | inside |
-| ff_typ | 27 | 3.0 | 1.17 | -41.4 | 1.008 | -231.5 | inside |
+| ff_typ | -40 | 3.6 | 1.43 | -32.6 | 0.834 | -165.8 | inside |
+| ff_typ | 27 | 3.0 | 1.17 | -41.5 | 1.007 | -231.5 | inside |
 | ff_typ | 27 | 3.0 | 1.3 | -43.4 | 0.927 | -223.8 | inside |
 | ff_typ | 27 | 3.0 | 1.43 | -45.9 | 0.865 | -217.9 | inside |
 | ff_typ | 27 | 3.3 | 1.17 | -40.4 | 1.018 | -230.1 | inside |
 | ff_typ | 27 | 3.3 | 1.3 | -42.1 | 0.937 | -222.3 | inside |
-| ff_typ | 27 | 3.3 | 1.43 | -44.2 | 0.876 | -216.3 | inside |
-| ff_typ | 27 | 3.6 | 1.17 | -39.5 | 1.025 | -229.0 | inside |
-| ff_typ | 27 | 3.6 | 1.3 | -41.2 | 0.943 | -221.1 | inside |
+| ff_typ | 27 | 3.3 | 1.43 | -44.2 | 0.875 | -216.3 | inside |
+| ff_typ | 27 | 3.6 | 1.17 | -39.6 | 1.025 | -229.0 | inside |
+| ff_typ | 27 | 3.6 | 1.3 | -41.2 | 0.943 | -221.2 | inside |
 | ff_typ | 27 | 3.6 | 1.43 | -43.2 | 0.881 | -215.1 | inside |
 | ff_typ | 85 | 3.0 | 1.17 | -51.4 | 1.066 | -284.6 | inside |
 | ff_typ | 85 | 3.0 | 1.3 | -54.5 | 0.970 | -277.6 | inside |
 | ff_typ | 85 | 3.0 | 1.43 | -58.3 | 0.895 | -272.4 | inside |
-| ff_typ | 85 | 3.3 | 1.17 | -49.9 | 1.082 | -282.8 | inside |
+| ff_typ | 85 | 3.3 | 1.17 | -49.9 | 1.081 | -282.8 | inside |
 | ff_typ | 85 | 3.3 | 1.3 | -52.7 | 0.985 | -275.7 | inside |
 | ff_typ | 85 | 3.3 | 1.43 | -56.0 | 0.911 | -270.3 | inside |
-| ff_typ | 85 | 3.6 | 1.17 | -48.9 | 1.093 | -281.3 | inside |
+| ff_typ | 85 | 3.6 | 1.17 | -48.9 | 1.092 | -281.3 | inside |
 | ff_typ | 85 | 3.6 | 1.3 | -51.5 | 0.994 | -274.1 | inside |
 | ff_typ | 85 | 3.6 | 1.43 | -54.6 | 0.919 | -268.6 | inside |
-| ss_bcs_cold_3v0 |  |  | 1.17 | -33.1 | 1.036 | -201.8 | inside |
-| ss_bcs_cold_3v0 |  |  | 1.3 | -33.1 | 0.965 | -191.5 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.17 | -33.2 | 1.036 | -201.8 | inside |
+| ss_bcs_cold_3v0 |  |  | 1.3 | -33.2 | 0.965 | -191.5 | inside |
 | ss_bcs_cold_3v0 |  |  | 1.43 | -34.0 | 0.904 | -183.6 | inside |
-| ss_bcs_cold_3v6 |  |  | 1.17 | -31.3 | 1.059 | -199.8 | inside |
-| ss_bcs_cold_3v6 |  |  | 1.3 | -30.8 | 0.989 | -189.3 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.17 | -31.3 | 1.058 | -199.8 | inside |
+| ss_bcs_cold_3v6 |  |  | 1.3 | -30.9 | 0.989 | -189.3 | inside |
 | ss_bcs_cold_3v6 |  |  | 1.43 | -30.9 | 0.931 | -181.1 | inside |
 | ss_bcs_hot_3v0 |  |  | 1.17 | -50.0 | 1.200 | -299.1 | inside |
 | ss_bcs_hot_3v0 |  |  | 1.3 | -52.3 | 1.082 | -290.9 | inside |
 | ss_bcs_hot_3v0 |  |  | 1.43 | -55.9 | 0.983 | -284.7 | inside |
-| ss_bcs_hot_3v6 |  |  | 1.17 | -46.6 | 1.257 | -295.8 | inside |
+| ss_bcs_hot_3v6 |  |  | 1.17 | -46.6 | 1.256 | -295.8 | inside |
 | ss_bcs_hot_3v6 |  |  | 1.3 | -47.8 | 1.141 | -287.2 | inside |
 | ss_bcs_hot_3v6 |  |  | 1.43 | -49.6 | 1.049 | -280.3 | inside |
 | ff_wcs_cold_3v0 |  |  | 1.17 | -37.3 | 0.898 | -188.2 | inside |
 | ff_wcs_cold_3v0 |  |  | 1.3 | -38.1 | 0.843 | -179.7 | inside |
 | ff_wcs_cold_3v0 |  |  | 1.43 | -39.5 | 0.801 | -173.2 | inside |
-| ff_wcs_cold_3v6 |  |  | 1.17 | -35.8 | 0.907 | -186.2 | inside |
-| ff_wcs_cold_3v6 |  |  | 1.3 | -36.4 | 0.851 | -177.6 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.17 | -35.8 | 0.906 | -186.2 | inside |
+| ff_wcs_cold_3v6 |  |  | 1.3 | -36.4 | 0.850 | -177.6 | inside |
 | ff_wcs_cold_3v6 |  |  | 1.43 | -37.5 | 0.808 | -171.0 | inside |
 | ff_wcs_hot_3v0 |  |  | 1.17 | -55.8 | 1.049 | -291.2 | inside |
 | ff_wcs_hot_3v0 |  |  | 1.3 | -59.3 | 0.955 | -284.0 | inside |
-| ff_wcs_hot_3v0 |  |  | 1.43 | -63.4 | 0.882 | -278.6 | inside |
-| ff_wcs_hot_3v6 |  |  | 1.17 | -53.3 | 1.072 | -288.1 | inside |
-| ff_wcs_hot_3v6 |  |  | 1.3 | -56.4 | 0.976 | -280.7 | inside |
+| ff_wcs_hot_3v0 |  |  | 1.43 | -63.5 | 0.882 | -278.6 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.17 | -53.3 | 1.071 | -288.1 | inside |
+| ff_wcs_hot_3v6 |  |  | 1.3 | -56.4 | 0.975 | -280.7 | inside |
 | ff_wcs_hot_3v6 |  |  | 1.43 | -59.9 | 0.903 | -275.0 | inside |
 
 ## Mismatch at the worst point of the range
 
 `make mismatch_worst` runs the 20 fixed-seed samples of the zin bench at ff_wcs_hot_3v0 with the
 pad and REF at 1.43 V, the point of the range with the largest magnitude of L, on the four
-extracted leaves. L at 100 MHz spans -68.05 to -59.53 nH, mean -64.43 nH, sigma 2.02 nH (3.13% of
-the mean), inside the -75 to -25 nH limit. The same run gives L(300)/L(50) from 0.857 to 0.889
-and Re(Zin) from -284.6 to -268.3 ohm over the samples. Its own rows at that point read -84.4 nH
+extracted leaves. L at 100 MHz spans -66.67 to -60.44 nH, mean -63.75 nH, sigma 1.37 nH (2.15% of
+the mean), inside the -75 to -25 nH limit. The same run gives L(300)/L(50) from 0.872 to 0.895
+and Re(Zin) from -285.7 to -272.7 ohm over the samples. Its own rows at that point read -84.4 nH
 with REF 20 mV above the pad, which stands in signoff/pending.
 
 ## The bound on signoff's own extraction
@@ -155,9 +155,9 @@ netlists of the same leaves (CI run).
 
 | corner | L (nH) | L(300)/L(50) | L(20)/L(100) | Re(Zin) (ohm) | L, 20 mismatch samples (nH) | sign-off L (nH) |
 |---|---|---|---|---|---|---|
-| tt | -15.8 | 1.349 | 1.206 | -234.5 | -18.5 to -13.5 | -43.1 |
-| ss_cold | -20.7 | 0.998 | 1.539 | -206.8 | -23.5 to -18.8 | -44.3 |
-| ff_hot | -14.1 | 1.972 | 0.506 | -269.6 | -17.0 to -11.5 | -46.7 |
+| tt | -15.8 | 1.348 | 1.203 | -234.5 | -17.0 to -14.3 | -43.1 |
+| ss_cold | -20.7 | 0.997 | 1.537 | -206.8 | -22.2 to -19.0 | -44.3 |
+| ff_hot | -14.1 | 1.970 | 0.503 | -269.6 | -15.2 to -12.7 | -46.7 |
 
 Setting pre_layout=0 on one group of devices at a time (scratch decks on the extraction, tt)
 moves L by +14.0 nH through M2, +11.0 nH through the pair, +4.0 nH through M2C, +1.9 nH through
