@@ -109,7 +109,7 @@ and the settings it runs at, the one with the least margin to its limit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -42.0 | tt, pad 1.17 V | met, core and bias and inbias and pd extracted |
+| L with the pad and REF at 1.17 V and 1.43 V | -75 to -25 nH | -41.9 | tt, pad 1.17 V | met, core and bias and inbias and pd extracted |
 | Re with the pad and REF at 1.17 V and 1.43 V | -450 to -150 ohm | -195.5 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | step settling with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 3.31 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
 | pad settling after wake-up with the pad and REF at 1.17 V and 1.43 V | at most 200 ns | 145.4 | ss_cold, pad 1.43 V | met, core and bias and inbias and pd extracted |
@@ -320,18 +320,18 @@ extracted, in the CI run of the results table above.
 | term | first-order equation | parameters | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | inverter | -K C | C at L, all cmim at L included | -36.9 | -35.7 | -38.4 |
-| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -53.4 | -45.9 | -63.3 |
+| return | -K C Z_R/RL with the reference half's dc share | MD, the tail's conductance, the halves | -53.4 | -46.0 | -63.3 |
 | bridge | -(K + R_X^2 (1 + g1' RL + g2 RL)) C_f | C_f from X to L | -0.1 | -0.1 | -0.1 |
 | node_x | -R_X^2 C_X | C_X | -21.0 | -16.7 | -27.8 |
 | loop_phase | -R_X/wp | the pair's drains and n2 as one pole | -41.1 | -36.0 | -48.1 |
 | tail | +R_X C_t n G1/(G_R (n G1 + G_R)) | C_t at the tail node | +110.4 | +90.0 | +134.2 |
 | reference_gate | takes back part of the tail's lead | M1R's Cgs, REFF's conductance and capacitance | -0.8 | +0.0 | -2.7 |
-| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | -0.6 | -0.7 | -0.3 |
+| tail_gate | adds to the tail's lead, less CN's charge | MT's gm and Cgd, CN, VBT's conductance and capacitance | -0.6 | -0.6 | -0.3 |
 | cascode_gate | lengthens the loop's lag below VBP's corner | VBP's time constant | -0.4 | -0.3 | -0.9 |
 | pad | -(R_X - Rs)^2 C_P, and Rs in series | C_P, Rs | -1.6 | -1.3 | -2.1 |
 | L at 100 MHz, model and whole circuit (nH) | | | -45.6, -43.1 | -46.6, -44.3 | -49.5, -46.7 |
-| error at 100 MHz, the model row (15% at most) | | | 5.8% | 5.2% | 6.0% |
-| L at 20 MHz, model and whole circuit (nH) | | | -47.4, -44.4 | -57.6, -54.8 | -39.8, -36.5 |
+| error at 100 MHz, the model row (15% at most) | | | 5.8% | 5.1% | 6.0% |
+| L at 20 MHz, model and whole circuit (nH) | | | -47.4, -44.4 | -57.6, -54.8 | -39.8, -36.4 |
 | error at 20 MHz | | | 6.8% | 5.1% | 9.1% |
 | cmim share of C at L | | | 28.7% | 29.4% | 25.2% |
 
