@@ -141,7 +141,7 @@ drawn as M2, is caught by LVS.
 
 ![Im(Zin)/w and Re(Zin) against frequency, zin bench, three corners, four leaves extracted, with the model bench of the same run dashed](doc/zin.png)
 
-Over the whole operating range the design keeps every figure inside its window. `make range`
+At the 105 points of `make range` every figure stays inside its window. `make range`
 runs the zin bench (four leaves extracted) at 81 points with typical passives and at 24 points of
 the eight passive crossings, and none lies outside. The worst points are L -63.5 nH at ff MOS, wcs
 passives, 85 C, 3.0 V and the pad at 1.43 V, L(300)/L(50) 1.256 at ss MOS, bcs passives, 85 C,
@@ -283,7 +283,8 @@ of width. Every pMOS sits in the VDD well, so the core has no well of its own.
 The rail must rise with VDD and reach its level before VDD reaches 3.0 V, and the pad must not be
 driven while VDD is off, because M2's drain diode then feeds the supply from the pad. The
 power-on benches drive the port and REF this way. REF and the pad's dc level may differ by the
-bias tee's drop, and a 20 mV difference is covered by own rows at the locked corners.
+bias tee's drop, and a 20 mV difference keeps L and Re in their windows at the locked corners
+(own rows), while L(300 MHz)/L(50 MHz) fails its window at ff_hot with REF 20 mV below the rail.
 
 ## Drive condition for stability
 

@@ -59,11 +59,11 @@ the other cells were drawn. The README's results give every row with all four le
 The signed-off figures, every row of the specification and the project's own rows at the three
 locked corners, stand in the results table of the README, which `make table` writes from the CI
 run of `signoff run signoff/odenic.toml`. This section gives what the integrator needs beyond
-them, over the whole operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at 1.17 to 1.43 V).
+them, at points of the operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at 1.17 to 1.43 V).
 
 | parameter | condition | figure | limit | run |
 |---|---|---|---|---|
-| L at 100 MHz | 105 points of the range and its passive crossings | -63.5 to -30.9 nH | -75 to -25 nH | make range, four leaves extracted |
+| L at 100 MHz | 81 points of the range with typical passives and 24 with the passives crossed against the transistors | -63.5 to -30.9 nH | -75 to -25 nH | make range, four leaves extracted |
 | L(300 MHz)/L(50 MHz) | the same points | 0.801 to 1.256 | 0.7 to 1.3 | make range, four leaves extracted |
 | Re(Zin) at 100 MHz | the same points | -308.2 to -165.8 ohm | -450 to -150 ohm | make range, four leaves extracted |
 | L at 100 MHz, 20 mismatch samples | ff MOS, wcs passives, 85 C, 3.0 V, pad 1.43 V | -66.7 to -60.4 nH, sigma 2.1% | -75 to -25 nH | make mismatch_worst, four leaves extracted |
@@ -71,11 +71,14 @@ them, over the whole operating range (VDD 3.0 to 3.6 V, -40 to 85 C, the rail at
 | active power | 3.3 V, 27 C, pad 1.17 to 1.43 V | 11.4 to 12.4 mW | 15 mW | power_vpad row |
 | L at 100 MHz, REF 20 mV off the pad | three locked corners | -29.7 to -63.2 nH | -75 to -25 nH | l_100m_ref_offset row |
 
+The range with the passives at their transistors' corner (ss with wcs, ff with bcs) is not in these rows.
+
 The worst L, ratio and Re lie at 85 C with fast MOS and wcs passives, at 85 C with slow MOS and
 bcs passives at 3.6 V, and at -40 C with fast MOS at 3.6 V. L grows with temperature, from about
 -34 nH at -40 C to about -55 nH at 85 C at tt, and Re(Zin) with it, because K follows the
-devices' gm. Below 50 MHz the magnitude of Im(Zin)/w moves by at most a quarter, with L(20)/L(100)
-from 0.80 at ff_hot to 1.24 at ss_cold (l_ratio_20_100 row), while Re(Zin) stays flat.
+devices' gm. At the three locked corners, below 50 MHz the magnitude of Im(Zin)/w moves by at
+most a quarter, with L(20)/L(100) from 0.80 at ff_hot to 1.24 at ss_cold (l_ratio_20_100 row),
+while Re(Zin) stays flat.
 
 Three sets of points lie outside the windows and are open (signoff/pending). With the rppd and
 the cmim at opposite corners L reaches -78.8 nH and -20.6 nH. With REF 20 mV off the pad at the
@@ -100,8 +103,9 @@ rail's tolerance (operating points with EN low and high, reference environment, 
 The rail must rise with VDD and reach its level before VDD reaches 3.0 V. The pad must not be
 driven while VDD is off, because M2's drain diode then feeds the supply from the pad. REF and
 the pad's dc level may differ by the bias tee's drop. A difference of 20 mV either way keeps L
-and Re within their limits at the locked corners, but L moves by about a third of its value for
-20 mV, so REF must be taken from the same rail as the pad's bias tee.
+and Re within their limits at the locked corners, but with REF 20 mV below the rail at ff_hot
+L(300 MHz)/L(50 MHz) fails its window, and L moves by about a third of its value for 20 mV, so REF
+must be taken from the same rail as the pad's bias tee.
 
 ## Drive condition for stability
 
